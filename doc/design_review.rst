@@ -1,0 +1,129 @@
+meestep design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it (three reviews, each
+hunting one kind of failure, cases worked by hand; nothing simulated), and a second reading of the
+plan and the specification added three cases (R2-1 to R2-3). Each finding below names its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. Where that
+test or part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+DR11 is the project's own finding, made while sizing the filter for the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - No fixed filter corner holds settling and ripple together: a real pole at 140 kHz and a pair
+       at 230 kHz settle in 3.4 us at typical but 4.1 us at RC x1.257; the worst 2 us ripple
+       window of the burst codes (1208, 2888, 560) reaches 6.7 mV at RC x0.789.
+     - blocks settle, ripple
+     - Steady-state placement lowered to a real pole of 100 kHz and a pair of 160 kHz, Q 1.0;
+       settling restored by the fast-settle window (bandwidth x2.5, x2, x1.5 in stages, DC gain
+       kept by unit-resistor ratios).
+     - levels bench holds the burst codes (rows ripple, function); step bench (rows settle_tt,
+       settle). The model's all-code ripple sweep at the RC extremes is not built (pending: model).
+   * - DR2
+     - A hard exit from the fast window is a cliff: N = 16 settles in 2.1 us at RC x1.257 but
+       N = 20-24 in 5.9-7.8 us.
+     - risks settle, model_agree
+     - Staged exit in the logic: FAST = 3 for 16 frames, 2 for 6, 1 for 6 (module parameters).
+       An ideal-op-amp analysis of the network (tools/filter_design.py) gives at most 2.85 us to
+       within 5 mV for N = 12, 16 and 20 at RC x0.747, x1, x1.257 and x1.33.
+     - step bench at the three corners. The N +- 4 runs on transistors at the RC extremes and
+       the model's sweep of N are not built (pending: crossings, model).
+   * - DR3
+     - The locked corners are not the RC extremes: res_high_po's temperature coefficient gives
+       RC x1.33 and x0.747 at the crossings against x1.257 and x0.789 at the corners.
+     - blocks settle and ripple at the crossings
+     - Filter and fast-settle sized for 0.747-1.33 (DR2's analysis covers both ends).
+     - The crossings' runs outside CI are not built (pending: crossings).
+   * - DR4
+     - With slot order 2,3,1,4,0,5 the odd-k pulses were off-centre: a data-dependent 10.4 ns
+       delay, THD -75 to -79 dB.
+     - risks THD, noise
+     - Slot mapper: even k centred, odd k from slot 0 (P = 0..k-1, N = 0..5-k), so P - N is
+       symmetric about the frame centre for every Y.
+     - The RTL test (tests/rtl) checks the differential first moment at 3.0 slots for all seven
+       Y. The logic bench around the model and the model's THD are not built (pending).
+   * - DR5
+     - 20 pF on VR cannot carry the drivers' slot-rate charge (about 100 mV a frame); the
+       code-dependent droop gives THD -71 to -84 dB.
+     - risks THD, INL
+     - 1.07 nF of nfet_01v8 decoupling on VR inside refbuf; buffer loop 8-11 MHz (the plan's
+       10 MHz is missed at zero load, see doc/failures.rst); VR <= 10 mV p-p.
+     - levels bench prints vr_pp_mv at every corner; loop bench at 0 and 120 uA (row pm_refbuf).
+       The model's VR loop and THD are not built (pending: model).
+   * - DR6
+     - With 250 pF a side the in-band noise was 22-26 uV (row: 20 uV): the op-amp's noise gain
+       rises to 5-6 near 125 kHz.
+     - blocks noise
+     - About 1 nF a side (0.99 nF), G = 3/7 with VR = 1.2 V, op-amp en <= 5 nV/rtHz with a
+       flicker corner <= 2 kHz; the C split chosen for least noise: 14.2 uV estimated at typical
+       (ideal op-amp network analysis, tools/filter_design.py).
+     - The model's noise row is not built (pending: model).
+   * - DR7
+     - The op-amp's input common mode reaches 0.83-0.90 V; a low-Vt PMOS pair then leaves its
+       tail 0.07-0.16 V at ss, 0 C.
+     - risks function, settle at slow; midcode
+     - Low-Vt NMOS input pair (common mode 0.70-0.92 V over the codes).
+     - loop bench at codes 0, 2048 and 4095 at every corner (row pm_opamp); levels bench at
+       codes 0 and 4095 at the slow corner (row function).
+   * - DR8
+     - With PMOS-pair shunts the mid-code 3 sigma + mean reached 3.3-3.7 mV; thirty samples can
+       read sigma 1.34 times high.
+     - risks midcode
+     - Large low-Vt pair (offset sigma <= 0.35 mV budget), design value <= 2.8 mV.
+     - midcode row, 30 fixed-seed samples.
+   * - DR9
+     - A stopped clock freezes a static driver state (VOUT 1.414 V or 0.386 V, outside the core
+       rail's range); RST_N could not clear the retiming flip-flops.
+     - product hazard, no row
+     - Asynchronous clear of both retiming flip-flops from RST_N (P = N = 0, VOUT = VREF), built.
+       The clock-loss clear comes with the corners.
+     - The clock-loss clear and its project bench (clock stopped in a k = 4 frame at 4095;
+       power-up without a clock) are not built (pending: clock_loss).
+   * - DR10
+     - CI time was underestimated (about 900 us of whole-circuit transients); the levels holds
+       were shorter than the filter's tail at slow.
+     - risks the 30-minute aim; ripple and function readings
+     - levels starts each code from an .ic near its settled state and fails unless its last two
+       2 us means agree within 0.1 mV; midcode starts each state from an .ic and settles it
+       statically; the model bench will run one transistor step.
+     - CI wall time in each landing's closing note.
+   * - DR11
+     - Fast-settle branches switched in the MFB alone cannot speed up the real pole: C0 sits
+       behind R0, which is in rcpole. With R1, R2 and R3 switched (DC gain kept) the best
+       found network still took 4.2 us at RC x1.33 and hard-exit N +- 4 (ideal op-amp).
+     - blocks settle
+     - rcpole carries switched copies of R0 too, with FAST1, FAST0 and VDDA among its ports;
+       every resistor of the filter scales together (x2.5, x2, x1.5).
+     - step bench (rows settle_tt, settle).
+   * - R2-1
+     - The transistor ripple run measures 2 us that rarely hold the worst burst: bursts return
+       every 64-256 us, so a circuit whose worst window is 3.5 mV can read 0.9-1.8 mV.
+     - risks ripple (a false pass)
+     - Start each held code's transistor run from the model's logic state saved a few us before
+       that code's worst window, so the measured 2 us hold the burst.
+     - Not built: it needs the model (pending: ripple_worst_window).
+   * - R2-2
+     - A clock-loss clear resets both retiming flip-flops about 83 ns after the mid-code bench
+       stops the clock, so both "states" read 0.9 V and their mean looks right.
+     - risks midcode (a false pass)
+     - The midcode bench's measurement refuses states that do not differ by 2 G VR = 1.03 V
+       +- 30 mV. The bench loads each state with three clock cycles and then stops the clock;
+       drv has no clock-loss clear yet, so the states hold. With the clear, the bench must keep
+       CLK edges coming until the end (a rule in signoff/pending, clock_loss).
+     - midcode bench; tests/test_measure.py (swapped and cleared states give no figure).
+   * - R2-3
+     - CODE has no timing contract: 2047 -> 2048 with bit skew across the sampling edge can be
+       latched as 4095 for a frame, raising FAST and a 25 mV glitch.
+     - product hazard
+     - CODE is synchronised to CLK (two flip-flops a bit) and a new value is accepted only when
+       two successive samples agree.
+     - The RTL test (tests/rtl) skews the bits across sampling edges. The logic bench proper is
+       not built (pending: logic_bench).

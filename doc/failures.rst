@@ -1,0 +1,61 @@
+meestep design failures
+=======================
+
+Each design failure met while building meestep: what failed, its cause, and the fix. Figures name
+the run that made them and whether it was the schematic (transistors) or a network analysis.
+
+First circuit (whole circuit on first-cut transistors, typical corner)
+----------------------------------------------------------------------
+
+F1. Fast-settle branches in the MFB alone could not settle a 150 mV step in 4 us.
+    Cause: the real pole is C0 behind R0, and R0 sits in rcpole, outside the MFB. With R1, R2 and
+    R3 switched (DC gain kept) the best network found still took 4.2 us at RC x1.33 with a hard
+    exit at N +- 4 frames (ideal op-amp network analysis).
+    Fix: rcpole carries switched copies of R0 too (ports FAST1, FAST0, VDDA added); every resistor
+    of the filter is switched with a copy of itself (bit 1) and of twice itself (bit 0), so the
+    bandwidth is x2.5, x2, x1.5 in the stages and the ratios that set the DC gain stay unit
+    counts. tools/filter_design.py: at most 2.85 us to within 5 mV over RC x0.747-x1.33 and
+    N = 12, 16, 20 (ideal op-amp). Review row DR11.
+
+F2. Regular-Vt transmission gates made the fast-settle DC gain depend on the node voltage.
+    Cause: a 10 um nfet_01v8/pfet_01v8 gate measured 95, 152 and 705 ohm at 0.3, 0.6 and 0.9 V
+    (tt, VDDA 1.8 V; 760 ohm at 0.9 V, ss, 1.71 V, 0 C): at the A/B nodes (0.7-0.9 V) its
+    on-resistance is a large and varying share of its branch.
+    Fix: low-Vt gates (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35), widths in proportion to the
+    branch conductance (120 um for 8.4 kOhm), so each gate is 0.1-0.75 % of its branch. With an
+    ideal op-amp the DC gain of the four stages was 0.428533, 0.428610, 0.428649, 0.428672 (ideal
+    3/7 = 0.428571; a development run of rcpole and mfb, tt).
+
+F3. The refbuf's loop bandwidth is 8.1 MHz at zero load, under the plan's 10 MHz.
+    Cause: with 1.07 nF on VR the output is the dominant pole; the pass device's gate is the
+    second, and variants reaching 10 MHz at zero load fell to 46 degrees at 120 uA.
+    Fix: none yet; the budget that it serves holds: VR 3.3-4.5 mV p-p under an emulated driver
+    load against 10 mV, and the phase margin is 60-80 degrees (development decks, tt, slow, fast).
+
+F4. The op-amp's DC gain is 68.3 dB with the network's DC load, under the 70 dB budget.
+    Cause: the kit's low-Vt NMOS output conductance levels off near 12 uS however long L is, which
+    limits the first stage to about 44 dB; the second stage's gm is held at 1.35 mS by the choice of
+    zero systematic offset. Into 10 pF alone it is 75.8 dB.
+    Fix: none yet; the loss is 0.04 % of the output's excursion at DC and is inside the levels
+    bench's error. Options: a partly bled mirror or a cascoded pair (tight at ss, 1.71 V).
+
+F5. The P/N edge skew of the driver was 9.6 / 12.4 ps sigma at the slow corner with flip-flops at
+    the kit's standard-cell sizes (40 mismatch samples, development deck), over the 10 ps budget.
+    Cause: the slave's clocked inverter and NOR set the clock-to-output spread.
+    Fix: those devices made 3-4 times wider: 2.8 / 3.9 ps at slow, 2.0 / 2.7 ps at tt.
+
+F6. The levels runs did not settle within 8 us.
+    Cause: after reset the logic needs about 3.5 frames (synchroniser, agreement of two samples,
+    the MASH's two-frame delay) before its output follows the code; the filter, started from the
+    code's settled state, takes that as a kick of up to 75 mV at the end codes (code 0: +62 mV
+    mean over 1-2 us), and the fast-settle window it opens leaves a 160 kHz tail of a few mV.
+    At 8 us the last two 2 us means of code 0 differed by 3.2 mV (levels at tt, first run).
+    Fix: each code is held 12 us.
+
+F7. The startup bench passed a bias whose start-up device could not act.
+    Cause: from all-zero nodes the supply ramp couples the core on by itself in simulation, so a
+    start-up kick device wired with its gate on the wrong node still read ratio_min = 1.
+    Fix: a fourth copy holds the core off through its ramp and releases it at 0.5 ms, so only the
+    start-up circuit can start it: the miswired bias now reads 5.5e-6 (startup bench, tt); the
+    circuit as built reads 1.0 at tt, slow and fast. The miswiring is the planted fault of the
+    startup row (tests/faults/bias_startup_gate.patch).

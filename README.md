@@ -1,0 +1,56 @@
+# meestep
+
+A 12-bit voltage-identification DAC IP on SKY130 that sets the regulator setpoint of an
+accelerator's core rail: VOUT = (2/3) VREF (1 + CODE/4096), 0.600-1.19985 V into 10 pF
+(146.5 uV a code), DVFS steps settled within 4 us, from 1.71-1.89 V and 0-100 C, a 48 MHz clock
+and a 0.9 V reference.
+
+A two-stage triple-integration MASH noise shaper (1-2, seven levels, local feedback a = 1/4) in
+SystemVerilog drives a differential six-slot PWM of retimed CMOS inverters on VR = (4/3) VREF; an
+RC pole and a two-stage Miller op-amp in a balanced multiple-feedback low-pass smooth it. After a
+code step of more than 32 codes the logic opens a fast-settle window in which every resistor of
+the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the DC gain.
+
+```
+ CODE[11:0] +------------------------- logic (rtl/, VDDD) --------------------------+
+ ---------->| synchroniser -> MASH 1-2 (8 MHz frames) --Y--> six-slot PWM mapper   |--PD, ND---+
+ CLK 48 MHz | RST_N          step detector ------------------------------------>   |--FAST1:0-+
+ --+------->+--------------------------------------------------------------------+           |
+   |   +----------------------------------- analog top (cells/meestep.sp) ----------------v--+
+   +-->| drv: clock buffer, two retiming flip-flops (CLK fall, clear from RST_N), two inverters |
+       |      on VR -> P, N                                                                     |
+ VREF  | refbuf: VR = 4/3 VREF, 1.07 nF MOS decoupling    bias: constant-gm reference, start-up |
+ ----->| rcpole: R0 || fast copies, C0 to VSSA -> XP, XN                                      |
+       | mfb: balanced MFB (R1 R2 R3 C1 C2, fast copies), mirror side to VREF, op-amp -> VOUT  |
+       +----------------------------------------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Tools it needs, all on the build machine: `signoff` (the project's sign-off command; only its
+last line SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the list in
+`signoff/pending`), ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog, Python 3, make.
+The kit is sky130A under `$PDK_ROOT`.
+
+    make run     # the whole circuit at typical, transistors with the logic acting: VOUT at the held codes
+    make test    # the project's tests (what .ci/run calls before the sign-off run)
+
+`make signoff` runs the whole sign-off of `signoff/meestep.toml` (every bench at every corner;
+tens of minutes). `.ci/run` builds everything from source, runs the tests, runs `signoff run` on
+each configuration in `signoff/` and prints `signoff/pending`.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| cells/ | one block a file: bias, refbuf, drv, rcpole, opamp (the leaf cells), mfb (around the op-amp), meestep (the analog top) |
+| rtl/ | the logic: synchroniser, MASH 1-2, slot mapper, fast-settle control; rtl/cosim/ wraps it for ngspice's d_cosim |
+| benches/ | the sign-off benches (levels, step, loop, startup, midcode), their measurements, and development decks in benches/blocks/ |
+| signoff/ | the sign-off configuration, the locked limits, and the pending list |
+| tests/ | the measurements' tests, the logic's Icarus test, the planted faults |
+| tools/ | tools/filter_design.py, the filter sized on paper (ideal op-amp) |
+| doc/ | the datasheet, the design review table, the design failures |
