@@ -31,9 +31,10 @@ DR11 is the project's own finding, made while sizing the filter for the first ci
      - A hard exit from the fast window is a cliff: N = 16 settles in 2.1 us at RC x1.257 but
        N = 20-24 in 5.9-7.8 us.
      - risks settle, model_agree
-     - Staged exit in the logic: FAST = 3 for 16 frames, 2 for 6, 1 for 6 (module parameters).
-       An ideal-op-amp analysis of the network (tools/filter_design.py) gives at most 2.85 us to
-       within 5 mV for N = 12, 16 and 20 at RC x0.747, x1, x1.257 and x1.33.
+     - Staged exit in the logic: FAST = 3 for N3 = 16 frames, 2 for 6, 1 for 6 (module
+       parameters). An ideal-op-amp analysis of the network (tools/filter_design.py) gives at most
+       2.85 us to within 5 mV for N3 = 12, 16 and 20 at RC x0.747, x1, x1.257 and x1.33; on
+       transistors the window leaves a 5-9 mV overshoot (doc/failures.rst, F8).
      - step bench at the three corners. The N +- 4 runs on transistors at the RC extremes and
        the model's sweep of N are not built (pending: crossings, model).
    * - DR3

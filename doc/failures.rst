@@ -14,8 +14,8 @@ F1. Fast-settle branches in the MFB alone could not settle a 150 mV step in 4 us
     Fix: rcpole carries switched copies of R0 too (ports FAST1, FAST0, VDDA added); every resistor
     of the filter is switched with a copy of itself (bit 1) and of twice itself (bit 0), so the
     bandwidth is x2.5, x2, x1.5 in the stages and the ratios that set the DC gain stay unit
-    counts. tools/filter_design.py: at most 2.85 us to within 5 mV over RC x0.747-x1.33 and
-    N = 12, 16, 20 (ideal op-amp). Review row DR11.
+    counts. tools/filter_design.py (ideal op-amp): at most 2.85 us to within 5 mV over RC
+    x0.747-x1.33 with N3 = 12, 16, 20 frames at FAST = 3. Review row DR11.
 
 F2. Regular-Vt transmission gates made the fast-settle DC gain depend on the node voltage.
     Cause: a 10 um nfet_01v8/pfet_01v8 gate measured 95, 152 and 705 ohm at 0.3, 0.6 and 0.9 V
@@ -49,8 +49,9 @@ F6. The levels runs did not settle within 8 us.
     the MASH's two-frame delay) before its output follows the code; the filter, started from the
     code's settled state, takes that as a kick of up to 75 mV at the end codes (code 0: +62 mV
     mean over 1-2 us), and the fast-settle window it opens leaves a 160 kHz tail of a few mV.
-    At 8 us the last two 2 us means of code 0 differed by 3.2 mV (levels at tt, first run).
-    Fix: each code is held 12 us.
+    At 8 us the last two 2 us means of code 0 differed by 3.2 mV (levels at tt, first run); at
+    12 us they still differed by 0.205 mV at the fast corner (levels, fast).
+    Fix: each code is held 16 us.
 
 F7. The startup bench passed a bias whose start-up device could not act.
     Cause: from all-zero nodes the supply ramp couples the core on by itself in simulation, so a
@@ -59,3 +60,16 @@ F7. The startup bench passed a bias whose start-up device could not act.
     start-up circuit can start it: the miswired bias now reads 5.5e-6 (startup bench, tt); the
     circuit as built reads 1.0 at tt, slow and fast. The miswiring is the planted fault of the
     startup row (tests/faults/bias_startup_gate.patch).
+
+F8. The 150 mV step misses 4 us at the slow and fast corners (row settle; settle_tt is met).
+    Cause: on transistors the fast-settle window leaves an overshoot of 5-9 mV that the x1 filter
+    then takes 1.5-2.5 us to bring inside 5 mV; the ideal-op-amp network analysis predicts 1.5 mV.
+    The overshoot comes in the window and at its stage changes, while the response still moves
+    (with a static input the stage changes alone move VOUT by 3-4 mV for about 50 ns and
+    0.5 mV after; development run, tt). Where the rest comes from (the op-amp, the drivers, the
+    MASH's shaped noise passed at 2.5 times the bandwidth) is not found yet.
+    Attempt 1, N3 = 16 frames (step bench): settle_us 3.73 at tt, 4.99 at slow, 4.61 at fast.
+    Attempt 2, N3 = 24 frames (step bench): 4.82 at tt, 4.72 at slow, 4.73 at fast: the longer
+    window let the fast-mode ringing run on at tt. N3 is back at 16.
+    Next: the model, to sweep N3, the stages and their weights at the four RC extremes (as the
+    plan says) and to find the overshoot's source; the row stays in signoff/pending.

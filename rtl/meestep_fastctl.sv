@@ -7,7 +7,7 @@
 
 module meestep_fastctl #(
     parameter int STEP = 32,
-    parameter int N3   = 24,
+    parameter int N3   = 16,
     parameter int N2   = 6,
     parameter int N1   = 6
 ) (

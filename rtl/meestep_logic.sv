@@ -14,7 +14,7 @@
 
 module meestep_logic #(
     parameter int STEP = 32,   // fast-settle: code step threshold, LSB (a step > STEP opens it)
-    parameter int N3   = 24,   // frames at FAST = 3
+    parameter int N3   = 16,   // frames at FAST = 3
     parameter int N2   = 6,    // frames at FAST = 2
     parameter int N1   = 6     // frames at FAST = 1
 ) (

@@ -20,7 +20,7 @@ PAIR = 2 * 1.818e-12                          # a stacked MIM pair of 30 x 30 um
 C0, C1, C2 = 113 * PAIR, 139 * PAIR, 19 * PAIR
 G = R3 / (R0 + R1)
 FRAME = 125e-9
-STAGES = (24, 6, 6)                           # frames at FAST = 3, 2, 1 (rtl/meestep_logic.sv)
+STAGES = (16, 6, 6)                           # frames at FAST = 3, 2, 1 (rtl/meestep_logic.sv)
 SPEED = (2.5, 2.0, 1.5)
 K_B, TEMP = 1.380649e-23, 300.0
 

@@ -16,7 +16,7 @@
 //   mean       the mean of Y over a long hold equals X (the noise shaper has no DC error)
 //   slots      PD/ND are the specified masks; the first moment of P - N is 3.0 slots for
 //              every Y and P - N is symmetric; all seven Y occur
-//   fast       FAST = 3 (24 frames), 2 (6), 1 (6), 0 after a step > 32 LSB, restarted by a new
+//   fast       FAST = 3 (16 frames), 2 (6), 1 (6), 0 after a step > 32 LSB, restarted by a new
 //              step, and never on a step of 32
 //   sync       CODE bits skewed across sampling edges (2047 <-> 2048 and others, changes
 //              1-2 clk apart): the accepted code is never a value the input did not hold at two
@@ -29,7 +29,7 @@ module tb_meestep_logic;
     localparam int  HALF   = 10416;           // 48 MHz clk (20.832 ns)
     localparam int  E0     = 3;               // first frame start: 3rd rise after release
     localparam int  MAXF   = 70000;           // frames a sequence may hold
-    localparam int  STEP   = 32, N3 = 24, N2 = 6, N1 = 6;
+    localparam int  STEP   = 32, N3 = 16, N2 = 6, N1 = 6;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -434,16 +434,16 @@ module tb_meestep_logic;
         repeat (40) seq[seq_len++] = 2048;
         repeat (40) seq[seq_len++] = 2080;          // +32: no window
         repeat (40) seq[seq_len++] = 2048;          // -32: no window
-        repeat (40) seq[seq_len++] = 2081;          // +33: 24 + 6 + 6 frames
+        repeat (40) seq[seq_len++] = 2081;          // +33: 16 + 6 + 6 frames
         repeat (40) seq[seq_len++] = 2048;          // -33
         repeat (10) seq[seq_len++] = 1536;          // step, then a restart 10 frames in
-        repeat (26) seq[seq_len++] = 2560;          // restart 26 frames in (FAST = 2 then)
+        repeat (20) seq[seq_len++] = 2560;          // restart 20 frames in (FAST = 2 then)
         repeat (40) seq[seq_len++] = 1536;
         for (int i = 0; i < 80; i++) seq[seq_len++] = 1536 + 20 * i;   // a ramp of 20 LSB a frame
         run_seq("fast_steps", 1, 1'b0);
         fast_check_32();
 
-        result("fast_sequence", fast_err_total, "FAST per frame against 3x24, 2x6, 1x6 after each step > 32 LSB");
+        result("fast_sequence", fast_err_total, "FAST per frame against 3x16, 2x6, 1x6 after each step > 32 LSB");
         result("slot_masks", slot_err_total, "PD/ND slots are the specified masks in every frame");
         begin
             int missing;
