@@ -2,7 +2,7 @@
 
 A command bench, since ngspice's d_cosim (Icarus) runs one transient a process: each held code is
 one ngspice run of benches/levels.sp (the deck: the analog top, the logic, the sources, an .ic
-near the code's settled state, 16 us) in its own folder, three at a time. The cells are the very
+near the code's settled state, 20 us) in its own folder, three at a time. The cells are the very
 netlist that signoff gives ($SIGNOFF_NETLIST), with its models and corner ($SIGNOFF_HEADER).
 
 For each code the last two 2 us windows' means must agree within 0.1 mV (else the hold was too

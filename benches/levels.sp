@@ -1,6 +1,6 @@
 meestep levels: DVFS levels held on the whole circuit, transistors with the logic acting
 * One held code a run (param code), from an .ic near its settled state (the filter's capacitor
-* nodes and VR), for 16 us. benches/levels.py runs it once a code (d_cosim runs one transient a
+* nodes and VR), for 20 us. benches/levels.py runs it once a code (d_cosim runs one transient a
 * process) and takes the last 2 us: error, ripple, power, VR peak-to-peak; it fails unless the last
 * two 2 us means agree within 0.1 mV. Codes: both ends, mid-code, and the burst codes of the plan's
 * ripple analysis (560, 1208, 2888).
@@ -32,6 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vr) i(vdda) v(pd)
-tran 1n 16u
+tran 1n 20u
 wrdata levels.txt v(vout) v(xdut.vr) i(vdda) v(pd)
 .endc

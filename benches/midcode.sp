@@ -47,10 +47,10 @@ set wr_vecnames
 save v(vout)
 alterparam state=1
 reset
-tran 1n 8u 0 20n
+tran 1n 16u 0 20n
 wrdata midcode_a.txt v(vout)
 alterparam state=0
 reset
-tran 1n 8u 0 20n
+tran 1n 16u 0 20n
 wrdata midcode_b.txt v(vout)
 .endc

@@ -50,8 +50,11 @@ F6. The levels runs did not settle within 8 us.
     code's settled state, takes that as a kick of up to 75 mV at the end codes (code 0: +62 mV
     mean over 1-2 us), and the fast-settle window it opens leaves a 160 kHz tail of a few mV.
     At 8 us the last two 2 us means of code 0 differed by 3.2 mV (levels at tt, first run); at
-    12 us they still differed by 0.205 mV at the fast corner (levels, fast).
-    Fix: each code is held 16 us.
+    12 us they still differed by 0.205 mV at the fast corner (levels, fast), and at 16 us by
+    0.167 and 0.179 mV for codes 560 and 1208 at the slow corner, whose slowest mode (the pair at
+    127 kHz, Q 1) decays with 2.5 us (first whole sign-off run).
+    Fix: each code is held 20 us. A start that does not kick the filter (the model's saved logic
+    state, R2-1) would let the holds be shorter.
 
 F7. The startup bench passed a bias whose start-up device could not act.
     Cause: from all-zero nodes the supply ramp couples the core on by itself in simulation, so a
@@ -73,3 +76,10 @@ F8. The 150 mV step misses 4 us at the slow and fast corners (row settle; settle
     window let the fast-mode ringing run on at tt. N3 is back at 16.
     Next: the model, to sweep N3, the stages and their weights at the four RC extremes (as the
     plan says) and to find the overshoot's source; the row stays in signoff/pending.
+
+F9. Three of thirty mid-code mismatch samples gave no figure: their static states had not settled
+    to 0.05 mV between the last two 1 us windows after 8 us (0.052-0.062 mV; first whole sign-off
+    run, tt samples 9, 25 and 27).
+    Cause: the mismatch moves each sample's settled state by up to a few mV from the .ic, and the
+    slowest mode of the filter (2 us) leaves about 0.05 mV at 8 us.
+    Fix: each static state runs 16 us (about 13 s of simulation a sample).
