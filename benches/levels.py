@@ -2,7 +2,7 @@
 
 A command bench, since ngspice's d_cosim (Icarus) runs one transient a process: each held code is
 one ngspice run of benches/levels.sp (the deck: the analog top, the logic, the sources, an .ic
-near the code's settled state, 20 us) in its own folder, three at a time. The cells are the very
+near the code's settled state, 20 us) in its own folder, all codes at once. The cells are the very
 netlist that signoff gives ($SIGNOFF_NETLIST), with its models and corner ($SIGNOFF_HEADER).
 
 For each code the last two 2 us windows' means must agree within 0.1 mV (else the hold was too
@@ -24,8 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, condition, ideal_vout, read_table, run, window_mean, window_pp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CODES = (0, 560, 1208, 2048, 2888, 4095)
-WORKERS = 3                     # ngspice runs at once, one thread each
+CODES = (0, 1208, 2048, 2888, 4095)
+WORKERS = 5                     # ngspice runs at once, one thread each: every code of a corner together
 WINDOW = 2e-6
 AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"

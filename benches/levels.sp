@@ -2,8 +2,8 @@ meestep levels: DVFS levels held on the whole circuit, transistors with the logi
 * One held code a run (param code), from an .ic near its settled state (the filter's capacitor
 * nodes and VR), for 20 us. benches/levels.py runs it once a code (d_cosim runs one transient a
 * process) and takes the last 2 us: error, ripple, power, VR peak-to-peak; it fails unless the last
-* two 2 us means agree within 0.1 mV. Codes: both ends, mid-code, and the burst codes of the plan's
-* ripple analysis (560, 1208, 2888).
+* two 2 us means agree within 0.1 mV. Codes: both ends, mid-code, and two burst codes of the plan's
+* ripple analysis (1208, 2888; 560 is left to the model's sweep, for CI time).
 * CLK, RST_N and CODE enter through 50 ohm with 100 ps edges; VREF through 50 ohm; 10 pF on VOUT.
 * signoff gives the models, the temperature, vdd and the corner's params (vddd, vref).
 
