@@ -83,3 +83,9 @@ F9. Three of thirty mid-code mismatch samples gave no figure: their static state
     Cause: the mismatch moves each sample's settled state by up to a few mV from the .ic, and the
     slowest mode of the filter (2 us) leaves about 0.05 mV at 8 us.
     Fix: each static state runs 16 us (about 13 s of simulation a sample).
+
+F10. The whole sign-off run lost its step and levels figures to time-outs.
+    Cause: a bench's run may take 30 minutes unless its entry says more; with every corner's
+    levels codes and steps running together (18 ngspice runs on 8 cores) the 17 us step took
+    longer than that, and so had the levels command before its codes ran together.
+    Fix: the levels and step entries allow 90 minutes (signoff/meestep.toml).
