@@ -105,8 +105,9 @@ after a code change (step bench, tt).
 Performance
 -----------
 
-The sign-off figures are in the README's table, from the run that it names. Curves from that run
-(schematic, tt):
+The sign-off figures are in the README's table, from the runs that it names. Curves (schematic,
+tt; doc/plots.py draws them from a run's tables): the step from the whole sign-off run of commit
+bcfbc97, the held codes and the loop gain from the CI run of commit 110b5d1:
 
 .. image:: step_tt.png
 .. image:: levels_tt.png

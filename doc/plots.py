@@ -1,5 +1,6 @@
 """Draws the datasheet's curves (doc/*.png) from the tables of a signoff run.
-Usage: python3 doc/plots.py BUILD LABEL   (BUILD: a run's folder, e.g. build/signoff/meestep; LABEL names the run; needs matplotlib)
+Usage: python3 doc/plots.py BUILD LABEL [step] [levels] [loop]   (BUILD: a run's folder, e.g.
+build/signoff/meestep; LABEL names the run; the curves to draw, all by default; needs matplotlib)
 
   step_tt.png      VOUT for the 150 mV step up and down (step bench, tt), with the +-5 mV bands
   levels_tt.png    VOUT at code 2048 and 1208 over the last 4 us of their holds (levels bench, tt)
@@ -13,16 +14,25 @@ from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
+matplotlib.rcParams["axes.titlesize"] = 8
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import read_table  # noqa: E402
 
 
-def main(build, label):
+def main(build, label, which=("step", "levels", "loop")):
     build, out = Path(build), Path(__file__).resolve().parent
     spec = build / "spec"
+    if "step" in which:
+        step(spec, out, label)
+    if "levels" in which:
+        held(spec, out, label)
+    if "loop" in which:
+        loop(spec, out, label)
 
+
+def step(spec, out, label):
     t = read_table(spec / "step" / "tt" / "step.txt", ["v(vout)"])
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     ax.plot([x * 1e6 for x in t["time"]], t["v(vout)"], lw=0.7)
@@ -32,6 +42,8 @@ def main(build, label):
     ax.set(xlabel="time (us)", ylabel="VOUT (V)", title=f"150 mV step, code 1536 <-> 2560, tt ({label})")
     fig.tight_layout(), fig.savefig(out / "step_tt.png"), plt.close(fig)
 
+
+def held(spec, out, label):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for code in (2048, 1208):
         t = read_table(spec / "levels" / "tt" / f"code_{code}" / "levels.txt", ["v(vout)"])
@@ -43,6 +55,8 @@ def main(build, label):
            title=f"held codes, tt ({label})")
     ax.legend(), fig.tight_layout(), fig.savefig(out / "levels_tt.png"), plt.close(fig)
 
+
+def loop(spec, out, label):
     import cmath
     import math
     fig, (ag, ap) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
@@ -58,6 +72,6 @@ def main(build, label):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 doc/plots.py BUILD LABEL")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3 or not set(sys.argv[3:]) <= {"step", "levels", "loop"}:
+        sys.exit("usage: python3 doc/plots.py BUILD LABEL [step] [levels] [loop]")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:] or ("step", "levels", "loop"))

@@ -27,7 +27,31 @@ the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistors with junction areas and estimated wire loads, the logic
+acting through d_cosim; nothing is drawn yet), at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
+0 C, R and C high) and fast (ff, 1.89 V, 100 C, R and C low). Source: `spec/table.md` of the CI
+run of commit 110b5d1 (`.ci/run` on a clean clone, 8 cores, 2692 s), except the step rows, which
+that run lost to a bench time-out (since fixed, F10): those are from the whole sign-off run of
+commit bcfbc97, whose circuit, logic and step bench are the same.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_tt: worst \|mean VOUT - ideal\| over the held codes, typical | <= 5 mV | 1.04 mV | tt | met |
+| function: the same at every corner | <= 5 mV | 1.41 mV | slow | met |
+| settle_tt: 150 mV step to within 5 mV, typical | <= 4 us | 3.73 us | tt | met |
+| settle: the same at every corner | <= 4 us | 4.99 us | slow (4.61 fast) | **missed**, pending |
+| ripple: peak-to-peak over 2 us, worst held code | <= 3 mV | 0.63 mV | fast | met |
+| power: analog power from VDDA | <= 2.5 mW | 1.33 mW | tt | met |
+| pm_opamp: op-amp phase margin in its MFB, 10 pF, every fast stage | >= 50 deg | 68.9 deg | fast | met |
+| pm_refbuf: buffer phase margin with decoupling, 0 and 120 uA | >= 50 deg | 60.0 deg | tt | met |
+| startup: bias current after each ramp / wanted state | >= 0.9 | 1.00 | all | met |
+| midcode: mean-of-states error, mean +- 3 sigma, 30 samples | +-4 mV | -0.76 .. +0.78 mV | tt | met |
+| noise, thd, model_agree, inl (model) | | | | not built: pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built: pending |
+
+The verdict of that run is SIGNOFF FAIL only for the step rows' time-out; with it fixed, the
+expected verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`. Nothing here
+is signed off: only SIGNOFF PASS is.
 
 ## Use
 
