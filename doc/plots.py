@@ -18,7 +18,7 @@ matplotlib.rcParams["axes.titlesize"] = 8
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import read_table  # noqa: E402
+from measure import ideal_vout, read_table  # noqa: E402
 
 
 def main(build, label, which=("step", "levels", "loop")):
@@ -49,7 +49,7 @@ def held(spec, out, label):
         t = read_table(spec / "levels" / "tt" / f"code_{code}" / "levels.txt", ["v(vout)"])
         end = t["time"][-1]
         pts = [(x, v) for x, v in zip(t["time"], t["v(vout)"]) if x >= end - 4e-6]
-        ideal = 2 / 3 * 0.9 * (1 + code / 4096)
+        ideal = ideal_vout(code, 0.9)
         ax.plot([(x - end) * 1e6 for x, _ in pts], [(v - ideal) * 1e3 for _, v in pts], lw=0.7, label=f"code {code}")
     ax.set(xlabel="time before the end of the hold (us)", ylabel="VOUT - ideal (mV)",
            title=f"held codes, tt ({label})")
