@@ -16,12 +16,11 @@ Usage: python3 benches/levels.py [CODE ...]   (default: both ends, mid-code, the
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, ideal_vout, read_table, run, window_mean, window_pp  # noqa: E402
+from measure import MeasureError, condition, ideal_vout, ngspice, read_table, run, window_mean, window_pp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = (0, 1208, 2048, 2888, 4095)
@@ -29,8 +28,6 @@ WORKERS = 5                     # ngspice runs at once, one thread each: every c
 WINDOW = 2e-6
 AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
-FAILED = re.compile(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*simulation\(s\) aborted|.*Timestep too small|"
-                    r".*Message: .*(failed to|cannot open|mismatched)|.*Unable to open")
 
 
 def figures(table, code, vref, vdd):
@@ -72,18 +69,15 @@ def deck(code, header, netlist):
 
 
 def simulate(folder, code, header, netlist):
-    place = folder / f"code_{code}"
+    place = Path(folder) / f"code_{code}"
     place.mkdir(parents=True, exist_ok=True)
     link = place / "meestep_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(VVP)
-    (place / "levels.sp").write_text(deck(code, header, netlist))
-    done = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=place, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (place / "levels.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if FAILED.match(line)]
-    if done.returncode or bad:
-        raise MeasureError(f"code {code}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0][:160]}")
+    try:
+        ngspice(deck(code, header, netlist), place, "levels")
+    except MeasureError as error:
+        raise MeasureError(f"code {code}: {error}") from None
     return read_table(place / "levels.txt", ["v(vout)", "v(xdut.vr)", "i(vdda)", "v(pd)"])
 
 

@@ -15,13 +15,7 @@ meestep levels: DVFS levels held on the whole circuit, transistors with the logi
 .include $ROOT/benches/inc/codes.sp
 
 * the settled state of the code (ideal parts; see doc/datasheet.rst, transfer)
-.param vr0={4/3*vref}
-.param vd0={(2/3*vref*(1+code/4096) - vref)*7/3}
-.param vp0={vr0/2 + vd0/2} vn0={vr0/2 - vd0/2}
-.param vb0={vref + 0.3*(vp0 - vref)}
-.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
-.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
-.ic v(vout)={2/3*vref*(1+code/4096)} v(xdut.vr)={vr0}
+.include $ROOT/benches/inc/settled.sp
 
 XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
 CL vout 0 10p

@@ -19,12 +19,11 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, read_table, run  # noqa: E402
+from measure import MeasureError, condition, ngspice, read_table, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = (0, 2048, 4095)
@@ -77,17 +76,6 @@ def probe_mfb(text):
         raise MeasureError("mfb: no op-amp instance Xoa driving VOUT to break the loop at")
     text = re.sub(r"(?im)^\.subckt mfb ", ".subckt mfb_probe ", text)
     return re.sub(r"(?im)^\.ends mfb\b.*$", ".ends mfb_probe", text)
-
-
-def ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
-    if done.returncode or bad:
-        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
 
 def opamp_deck(header, netlist, mfb, vref, vdd, code, f1, f0):

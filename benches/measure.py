@@ -5,6 +5,8 @@ missing, short or garbled input rather than returning a number."""
 
 import math
 import os
+import re
+import subprocess
 from pathlib import Path
 
 
@@ -110,6 +112,31 @@ def condition(name):
         return float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_{name.upper()} = {text!r} is not a number") from None
+
+
+# a line of ngspice's log that means the run gave nothing to measure
+NGSPICE_FAILED = re.compile(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*simulation\(s\) aborted|.*Timestep too small|"
+                            r".*Message: .*(failed to|cannot open|mismatched)|.*Unable to open|"
+                            r".*vector \S+ is not available")
+
+
+def ngspice_failures(log):
+    """The lines of an ngspice log that mean the run failed (an error, an abort, a d_cosim message)."""
+    return [line.strip() for line in log.splitlines() if NGSPICE_FAILED.match(line)]
+
+
+def ngspice(deck, folder, name):
+    """Write the deck as folder/name.sp, run ngspice on it in batch mode there (one thread, as the
+    deck's options give), keep its log as folder/name.log; fail on a non-zero exit or a failing line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ngspice_failures(log)
+    if done.returncode or bad:
+        raise MeasureError(f"ngspice failed on {folder / name}.sp: {(bad or ['exit code %d' % done.returncode])[0][:160]}")
 
 
 def run(main):

@@ -36,13 +36,7 @@ RC1 c1_s c1 50
 VC0 c0_s 0 0
 RC0 c0_s c0 50
 
-.param vr0={4/3*vref}
-.param vd0={(2/3*vref*(1+code/4096) - vref)*7/3}
-.param vp0={vr0/2 + vd0/2} vn0={vr0/2 - vd0/2}
-.param vb0={vref + 0.3*(vp0 - vref)}
-.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
-.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
-.ic v(vout)={2/3*vref*(1+code/4096)} v(xdut.vr)={vr0}
+.include $ROOT/benches/inc/settled.sp
 
 XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
 CL vout 0 10p

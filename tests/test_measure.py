@@ -15,8 +15,8 @@ import levels  # noqa: E402
 import loop  # noqa: E402
 import midcode_post  # noqa: E402
 import step_post  # noqa: E402
-from measure import (MeasureError, ideal_vout, read_table, settle_time, window_mean,  # noqa: E402
-                     window_pp)
+from measure import (MeasureError, ideal_vout, ngspice, ngspice_failures, read_table,  # noqa: E402
+                     settle_time, window_mean, window_pp)
 
 
 def write(folder, name, header, rows):
@@ -66,6 +66,39 @@ class Table(unittest.TestCase):
             p = write(d, "a.txt", ["time", "v(a)"], [[0, 1], [2e-9, 2], [1e-9, 3]])
             with self.assertRaises(MeasureError):
                 read_table(p, ["v(a)"])
+
+
+class Ngspice(unittest.TestCase):
+    def test_failing_lines_are_found(self):
+        log = ("Circuit: levels\nNote: Starting dynamic gmin stepping\n"
+               "Error: no such vector v(vout)\n"
+               "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-21: trouble with node vout\n"
+               "tran simulation(s) aborted\n"
+               "Message: d_cosim: mismatched XSPICE/co-simulator connector sizes\n"
+               "Total elapsed time (seconds) = 1.2\n")
+        found = ngspice_failures(log)
+        self.assertEqual(len(found), 4)
+        self.assertTrue(found[0].startswith("Error: no such vector"))
+        self.assertTrue(found[3].startswith("Message: d_cosim"))
+
+    def test_a_clean_log_has_none(self):
+        self.assertEqual(ngspice_failures("Circuit: x\nNote: no errors here\nWarning: the error budget\n"), [])
+
+    def test_a_deck_that_fails_raises_and_keeps_its_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, deck in (("unknown_cell", "* broken\nV1 a 0 1\nX1 a b nosuch\n.tran 1n 10n\n.end\n"),
+                               ("no_vector", "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+                                             "print v(nothere)\n.endc\n.end\n")):
+                with self.assertRaises(MeasureError):
+                    ngspice(deck, folder, name)
+                self.assertTrue((Path(folder) / f"{name}.log").is_file())
+
+    def test_a_good_deck_writes_its_output(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ngspice("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
+                    "wrdata out.txt v(b)\n.endc\n.end\n", folder, "good")
+            words = (Path(folder) / "out.txt").read_text().split()
+            self.assertAlmostEqual(float(words[-1]), 0.75, places=6)
 
 
 class Windows(unittest.TestCase):
