@@ -30,9 +30,7 @@ the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the 
 Figures from the schematic (transistors with junction areas and estimated wire loads, the logic
 acting through d_cosim; nothing is drawn yet), at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
 0 C, R and C high) and fast (ff, 1.89 V, 100 C, R and C low). Source: `spec/table.md` of the CI
-run of commit 110b5d1 (`.ci/run` on a clean clone, 8 cores, 2692 s), except the step rows, which
-that run lost to a bench time-out (since fixed, F10): those are from the whole sign-off run of
-commit bcfbc97, whose circuit, logic and step bench are the same.
+run of commit de8d523 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2717 s, exit 0).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -49,9 +47,8 @@ commit bcfbc97, whose circuit, logic and step bench are the same.
 | noise, thd, model_agree, inl (model) | | | | not built: pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built: pending |
 
-The verdict of that run is SIGNOFF FAIL only for the step rows' time-out; with it fixed, the
-expected verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`. Nothing here
-is signed off: only SIGNOFF PASS is.
+The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
+Nothing here is signed off: only SIGNOFF PASS is.
 
 ## Use
 
