@@ -21,7 +21,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import ideal_vout, read_table  # noqa: E402
 
 
-def main(build, label, which=("step", "levels", "loop")):
+CURVES = ("step", "levels", "loop")
+
+
+def main(build, label, which=CURVES):
     build, out = Path(build), Path(__file__).resolve().parent
     spec = build / "spec"
     if "step" in which:
@@ -72,6 +75,6 @@ def loop(spec, out, label):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3 or not set(sys.argv[3:]) <= {"step", "levels", "loop"}:
+    if len(sys.argv) < 3 or not set(sys.argv[3:]) <= set(CURVES):
         sys.exit("usage: python3 doc/plots.py BUILD LABEL [step] [levels] [loop]")
-    main(sys.argv[1], sys.argv[2], sys.argv[3:] or ("step", "levels", "loop"))
+    main(sys.argv[1], sys.argv[2], sys.argv[3:] or CURVES)
