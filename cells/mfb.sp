@@ -119,11 +119,11 @@ XR3F0N11 r3f0n_11 v0n VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNV0N v0n f0 A VSSA sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 XPV0N v0n f0b A VDDA sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 * C1: 139 stacked MIM pairs, top plates on A
-XC1Na A VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=139 mult=139
-XC1Nb A VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=139 mult=139
+XC1Na A VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=139 mf=139
+XC1Nb A VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=139 mf=139
 * C2: 19 stacked MIM pairs, top plates on INN (the quiet input), bottom on VOUT
-XC2Na INN VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19 mult=19
-XC2Nb INN VOUT sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=19 mult=19
+XC2Na INN VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19 mf=19
+XC2Nb INN VOUT sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=19 mf=19
 
 * ---- mirror side ----
 * R1: 7 units, XP to B; fast copies R1 (bit 1) and 2 R1 (bit 0)
@@ -206,11 +206,11 @@ XR3F0P11 r3f0p_11 v0p VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNV0P v0p f0 B VSSA sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 XPV0P v0p f0b B VDDA sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 * C1: 139 stacked MIM pairs, top plates on B
-XC1Pa B VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=139 mult=139
-XC1Pb B VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=139 mult=139
+XC1Pa B VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=139 mf=139
+XC1Pb B VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=139 mf=139
 * C2: 19 stacked MIM pairs, top plates on INP (the quiet input), bottom on VREF
-XC2Pa INP VREF sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19 mult=19
-XC2Pb INP VREF sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=19 mult=19
+XC2Pa INP VREF sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19 mf=19
+XC2Pb INP VREF sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=19 mf=19
 
 * the op-amp (opamp.sp): INP on the mirror side, INN on the inverting side
 Xoa VDDA VSSA INP INN VOUT IB opamp

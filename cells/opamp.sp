@@ -34,7 +34,7 @@ XM6 OUT O1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=98 l=1.5 nf=4 ad=14.21 as=21.
 
 * ---- compensation: bottom plate of XCC on OUT (the low-impedance side)
 XRZ O1 NZ VSSA sky130_fd_pr__res_high_po w=2 l=9 $ 1.66 k > 1/gm6 = 0.74 k: LHP zero, PM >= 72 deg at ss/ff with res high/low
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mult=15 $ 27.3 pF: GBW = gm1/(2 pi Cc)
+XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mf=15 $ 27.3 pF: GBW = gm1/(2 pi Cc)
 
 Cw_d1 D1 VSSA 3f $ estimated wire load
 Cw_o1 O1 VSSA 5f $ estimated wire load

@@ -71,8 +71,8 @@ XR0F0P13 r0f0p_13 s0p VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNS0P s0p f0 XP VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XPS0P s0p f0b XP VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer), top plates on XP
-XC0Pa XP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mult=113
-XC0Pb XP VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mult=113
+XC0Pa XP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mf=113
+XC0Pb XP VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
 
 * ---- N side ----
 * R0: 7 units, P/N to X
@@ -111,8 +111,8 @@ XR0F0N13 r0f0n_13 s0n VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNS0N s0n f0 XN VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XPS0N s0n f0b XN VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer), top plates on XN
-XC0Na XN VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mult=113
-XC0Nb XN VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mult=113
+XC0Na XN VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mf=113
+XC0Nb XN VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
 
 * estimated wire loads
 Cw_xp XP VSSA 50f $ estimated wire load, the route to the MFB
