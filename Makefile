@@ -2,12 +2,15 @@
 #   make run      the main job: the whole circuit at typical, printing VOUT at the held codes
 #   make test     the project's own tests (what .ci/run calls), after building the logic
 #   make signoff  the sign-off run of signoff/meestep.toml (minutes; CI runs it whole)
+#   make blocks   the block decks of benches/blocks/ at typical (the datasheet's block figures)
+#   make plots RUN=build/signoff/meestep LABEL="CI run of <commit>"
+#                 the datasheet's curves from a run's tables (installs matplotlib in build/venv)
 
 BUILD := build
 VVP   := $(BUILD)/rtl/meestep_cosim.vvp
 RTL   := $(wildcard rtl/*.sv) rtl/cosim/meestep_cosim.sv
 
-.PHONY: all rtl run test test-python test-rtl signoff clean
+.PHONY: all rtl run test test-python test-rtl signoff blocks plots clean
 
 all: rtl
 
@@ -30,6 +33,20 @@ test-rtl:
 
 signoff: rtl
 	signoff run signoff/meestep.toml
+
+blocks:
+	python3 benches/blocks/run.py
+
+# doc/plots.py needs matplotlib, which nothing else uses: it goes into a venv under build/
+VENV := $(BUILD)/venv
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q numpy matplotlib
+
+RUN   ?= $(BUILD)/signoff/meestep
+LABEL ?= $(error name the run that made the tables: make plots LABEL="CI run of <commit>")
+plots: $(VENV)/bin/python
+	$(VENV)/bin/python doc/plots.py $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf $(BUILD) spec

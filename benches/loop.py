@@ -6,13 +6,15 @@
   pm_refbuf_deg  the reference buffer with its decoupling, voltage injection between the divider
                  tap FB and the pair's gate (a MOS gate: its impedance is far above the divider's),
                  at 0 and 120 uA DC load on VR; one figure a case.
+  ugf_opamp_mhz, ugf_refbuf_mhz  the frequency where each loop gain first falls through 1, in
+                 the same cases (no row; the datasheet's loop bandwidths and the refbuf's budget).
 
 Each loop's amplifier takes its current from the bias block as built. The probe copies of the
 cells are made here from the very netlists that signoff gives ($SIGNOFF_NETLIST) and cells/mfb.sp,
 by the two edits named below, so that they cannot drift from the cells.
 A command bench: run by signoff at each corner (SIGNOFF_* set); it writes and runs its own decks
 in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
-Measurement: phase_margin() (tests in tests/test_measure.py).
+Measurements: phase_margin() and unity_frequency() (tests in tests/test_measure.py).
 """
 
 import cmath
@@ -56,6 +58,20 @@ def phase_margin(freq, re_t, im_t):
     return min(margins)
 
 
+def unity_frequency(freq, re_t, im_t):
+    """The frequency where |T| first falls through 1, interpolated on log scales."""
+    if not (len(freq) == len(re_t) == len(im_t)) or len(freq) < 3:
+        raise MeasureError("the loop gain table is short or ragged")
+    gain = [abs(complex(a, b)) for a, b in zip(re_t, im_t)]
+    if gain[0] <= 1:
+        raise MeasureError(f"the loop gain at {freq[0]:g} Hz is {gain[0]:.3g}: no loop to judge")
+    for i in range(1, len(freq)):
+        if gain[i - 1] >= 1 > gain[i]:
+            x = math.log(gain[i - 1]) / (math.log(gain[i - 1]) - math.log(gain[i]))
+            return math.exp(math.log(freq[i - 1]) + x * (math.log(freq[i]) - math.log(freq[i - 1])))
+    raise MeasureError(f"the loop gain never falls through 1 up to {freq[-1]:g} Hz")
+
+
 def probe_refbuf(netlist):
     """refbuf -> refbuf_probe: the pair's FB gate moves to fbg, and Vprb joins fbg to FB."""
     body = re.search(r"(?ims)^\.subckt refbuf .*?^\.ends refbuf\b", netlist)
@@ -70,7 +86,7 @@ def probe_refbuf(netlist):
 
 def probe_mfb(text):
     """mfb -> mfb_probe: the op-amp drives oa; Vprb joins oa to VOUT, Iprb injects into oa."""
-    text, n = re.subn(r"(?im)^(Xoa VDDA VSSA INP INN )VOUT( IB opamp)\s*$",
+    text, n = re.subn(r"(?im)^(Xoa VDDA VSSA INP INN )VOUT( IB f1 f0 opamp)\s*$",
                       r"\1oa\2\nVprb oa VOUT dc 0 ac 0\nIprb 0 oa dc 0 ac 0", text)
     if n != 1:
         raise MeasureError("mfb: no op-amp instance Xoa driving VOUT to break the loop at")
@@ -151,7 +167,8 @@ def margin(folder, name, deck):
     ngspice(deck, folder, name)
     table = read_table(folder / "loop.txt", ["t_re", "t_im"], scale="frequency")
     (folder / "loop.txt").rename(folder / f"{name}.txt")
-    return phase_margin(table["time"], table["t_re"], table["t_im"])
+    columns = table["time"], table["t_re"], table["t_im"]
+    return phase_margin(*columns), unity_frequency(*columns)
 
 
 def main(args):
@@ -166,12 +183,14 @@ def main(args):
     mfb = probe_mfb((ROOT / "cells" / "mfb.sp").read_text())
     for code in CODES:
         for f1, f0 in STAGES:
-            pm = margin(folder, f"opamp_c{code}_f{f1}{f0}", opamp_deck(header, netlist, mfb, vref, vdd, code, f1, f0))
+            pm, ugf = margin(folder, f"opamp_c{code}_f{f1}{f0}", opamp_deck(header, netlist, mfb, vref, vdd, code, f1, f0))
             print(f"pm_opamp_deg = {pm:.4g}")
+            print(f"ugf_opamp_mhz = {ugf / 1e6:.4g}")
     probe = probe_refbuf(netlist)
     for load in LOADS:
-        pm = margin(folder, f"refbuf_{load * 1e6:g}ua", refbuf_deck(header, netlist, probe, vref, vdd, load))
+        pm, ugf = margin(folder, f"refbuf_{load * 1e6:g}ua", refbuf_deck(header, netlist, probe, vref, vdd, load))
         print(f"pm_refbuf_deg = {pm:.4g}")
+        print(f"ugf_refbuf_mhz = {ugf / 1e6:.4g}")
 
 
 if __name__ == "__main__":

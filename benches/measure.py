@@ -104,7 +104,7 @@ def ideal_vout(code, vref):
 
 
 def condition(name):
-    """A corner's value that signoff gives as SIGNOFF_<NAME> (the Makefile gives it for hand runs)."""
+    """A corner's value that signoff gives as SIGNOFF_<NAME>; a hand run outside signoff must set it."""
     text = os.environ.get(f"SIGNOFF_{name.upper()}")
     if text is None:
         raise MeasureError(f"SIGNOFF_{name.upper()} is not set")

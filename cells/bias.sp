@@ -1,12 +1,4 @@
-* bias: self-biased constant-gm reference (beta multiplier) with a start-up that turns itself off
-* Ports: VDDA VSSA IB_OA IB_RB
-*   IB_OA  sources 20 uA nominal, 19.1 at tt (PMOS mirror drain) into the op-amp's IB diode (pin at 0.5-0.8 V)
-*   IB_RB  sources 10 uA nominal, 9.6 at tt (PMOS mirror drain) into the refbuf's IB diode
-* Core: 2 x 4.8 uA; the pair's K = 4 makes gm(MN1) ~ 1/RS (constant-gm: the consumers' gm tracks one
-* res_high_po resistor, so the currents move with the corner: IB_OA 14.7 / 19.1 / 28.0 uA slow/tt/fast).
-* Budget: 38.5 uA at tt, <= 50 (core 9.6 + outputs 28.7 + start-up sense < 0.1); the mirrors stay
-* saturated at VDDA = 1.71 V, ss, 0 C with the pin at 0.9 V (98.6% of the current at 0.6 V); starts
-* from 0 V at VDDA ramps of 0.1 us, 10 us and 1 ms at tt, slow and fast (benches/startup.sp).
+* bias: constant-gm (beta multiplier) reference with a start-up that turns itself off
 .subckt bias VDDA VSSA IB_OA IB_RB
 
 * ---- core: MN1 (x1) and MN2 (x4) share their gate nb; RS degenerates MN2; MP1/MP2 force equal currents

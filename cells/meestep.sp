@@ -1,17 +1,4 @@
-* meestep: the analog top of the 12-bit voltage-identification DAC.
-*
-* Ports: VDDA VSSA  analog supply (1.71-1.89 V) and ground
-*        VREF       bench reference, 0.9 V = the mid-scale output
-*        CLK RST_N  48 MHz clock and active-low reset (logic levels)
-*        PD ND      the PWM slots from the logic (launched on CLK rise, retimed here on CLK fall)
-*        FAST1 FAST0  fast-settle stage from the logic
-*        VOUT       0.6-1.2 V into 10 pF: VOUT = VREF + (3/7)(VP - VN)avg
-*
-* Blocks: bias (constant-gm reference) -> refbuf (VR = 4/3 VREF, the drivers' supply) and the
-* op-amp; drv (clock buffer, retiming flip-flops, the inverter pair on VR) -> rcpole (R0, C0 and
-* its fast-settle branches) -> mfb (balanced multiple-feedback low-pass around the op-amp).
-* The wire loads are estimates until the core is drawn.
-*
+* meestep: the analog top: bias, refbuf, drv, rcpole, and mfb around the op-amp
 .subckt meestep VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT
 Xbias VDDA VSSA ib_oa ib_rb bias
 Xrb VDDA VSSA VREF VR ib_rb refbuf

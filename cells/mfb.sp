@@ -1,27 +1,4 @@
-* mfb: the balanced multiple-feedback low-pass of meestep around the two-stage op-amp, with its
-* fast-settle branches. Differential in (XP - XN), single-ended out: VOUT - VREF = G (XP - XN) at DC,
-* G = R3 / (R0 + R1) = 6 / 14 = 3/7 (R0 is in rcpole.sp).
-*
-* Ports: XP XN    from the RC pole (rcpole.sp)
-*        VREF     the bench reference (0.9 V); the mirror network ends on it
-*        VOUT     the output, 10 pF load outside
-*        FAST1 FAST0  fast-settle stage (VDDD levels): every resistor gets copies in parallel,
-*                 R (bit 1) and 2 R (bit 0): bandwidth x2.5, x2, x1.5, x1 for FAST = 3, 2, 1, 0;
-*                 the ratios stay unit counts, so the DC gain is the same in every stage
-*        VDDA VSSA IB (20 uA from the bias, into the op-amp)
-*
-* Inverting side: XN -R1- A, A -C1- VSSA, A -R2- INN, INN -C2- VOUT, A -R3- VOUT.
-* Mirror side (to VREF, so that the op-amp sees a balanced network and the drivers' common mode
-* cancels): XP -R1- B, B -C1- VSSA, B -R2- INP, INP -C2- VREF, B -R3- VREF.
-* Placement with rcpole: real pole 100.4 kHz, pair 160.3 kHz, Q 1.00 (ideal op-amp);
-* R1 = 7, R2 = 3, R3 = 6 units of 1.2 kOhm (res_high_po 5.73 x 19.9 um);
-* C1 = 139 stacked MIM pairs (505.4 pF), C2 = 19 pairs (69.1 pF), 30 x 30 um a layer.
-* The split of C (C0 0.41, C1 0.51, C2 0.07 nF) is the one of least in-band noise found for
-* this placement at 1 nF a side: resistors 13.1 uV and a 5 nV/rtHz op-amp 5.5 uV, 0-125 kHz
-* (ideal op-amp network analysis; the model bench is to recompute it).
-* Switches: low-Vt transmission gates at the A/B end of each branch, widths in proportion to
-* the branch conductance (120 um for 8.4 kOhm), as in rcpole.sp.
-*
+* mfb: balanced multiple-feedback low-pass around the op-amp (mirror side to VREF), fast-settle copies
 .subckt mfb XP XN VREF VOUT FAST1 FAST0 VDDA VSSA IB
 
 * stage decode: local buffers on VDDA; each bit drives about 4 pF of switch gates
@@ -213,7 +190,7 @@ XC2Pa INP VREF sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19 mf=19
 XC2Pb INP VREF sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=19 mf=19
 
 * the op-amp (opamp.sp): INP on the mirror side, INN on the inverting side
-Xoa VDDA VSSA INP INN VOUT IB opamp
+Xoa VDDA VSSA INP INN VOUT IB f1 f0 opamp
 
 * estimated wire loads
 Cw_a A VSSA 20f $ estimated wire load

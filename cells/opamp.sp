@@ -1,43 +1,45 @@
-* opamp: two-stage Miller op-amp of the MFB low-pass (NMOS pair, PMOS mirror, PMOS common source)
-* Ports: VDDA VSSA INP INN OUT IB
-*   INP INN  inputs, common mode 0.70-0.92 V over the codes (0.63 and 0.99 V in the static states)
-*   OUT      to the MFB network and 10 pF; 0.35-1.45 V unclipped at typical
-*   IB       20 uA sourced by the bias into the diode XMB (pin at 0.67 V at tt)
-* Stage 1: low-Vt NMOS pair XM1/XM2 (4140 um2 a side, weak inversion) into the lvt PMOS mirror
-* XM3/XM4 (1260 um2, strong inversion); stage 2: lvt PMOS XM6 at the mirror's current density
-* (no systematic offset) against the NMOS sink XM7. Miller XCC 27 pF with the nulling resistor
-* XRZ 1.66 k (LHP zero near the output pole, for the MFB's load of 10 pF plus C2 into R2).
-* Budget (tt, IB 19.1 uA as the bias gives it; benches/blocks/opamp_*.sp): 454 uA from VDDA with
-* IB (475 with IB = 20 uA; <= 500); A0 75.8 dB into 10 pF (68.3 dB with the network's DC path,
-* 24 k to a driver); GBW 12.8 MHz (>= 8); PM in the MFB with 10 pF 77 deg at x1 and more in the
-* faster stages; >= 69 deg over stages, slow and fast, and the static driver states (>= 50, target
-* 60); offset sigma 0.14 mV from 40 mismatch samples (<= 0.35); en 4.8 nV/rtHz at 100 kHz
-* (<= 5), flicker corner 1.5 kHz (<= 2 k); the tail keeps 0.17 V at 0.63 V common mode (tt) and
-* 0.20 V at 0.70 V (ss, 1.71 V, 0 C).
-.subckt opamp VDDA VSSA INP INN OUT IB
+* opamp: two-stage Miller op-amp (low-Vt NMOS pair, PMOS mirror, PMOS common source), fast-settle boost
+.subckt opamp VDDA VSSA INP INN OUT IB F1 F0
 
 * ---- bias: IB diode and its mirrors, unit finger w=5 l=2 at 5 uA
 XMB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ diode, 4 units = IB
 XM5 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=220 l=2 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34 $ tail 44 units = 11 IB = 220 uA: the pair's gm sets en <= 5 nV
 XM7 OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=240 l=2 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ sink 48 units = 240 uA: sinks the network's 85 uA (x2.5, 0.39 V out) with room
 
+* ---- fast-settle boost: F1, F0 (VDDA levels, decoded in mfb.sp) add tail and sink units, x1.75 /
+* x1.5 / x1.25 for FAST = 3 / 2 / 1, so that the loop gain at the filter's faster pair does not fall
+* as every resistor is divided (x2.5 and more fell short of 50 deg of margin at x2.5). The units share
+* the IB gate line; each switch sits in the drain, so switching moves no gate charge on IB.
+XM5A TA IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=110 l=2 nf=22 ad=15.95 as=17.4 pd=116.38 ps=126.96 $ bit 1: +22 tail units (x1.5 alone)
+XS5A TA F1 TAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ a few tens of ohms: a few mV of the tail unit's headroom
+XM5B TB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=55 l=2 nf=11 ad=8.7 as=8.7 pd=60.48 ps=60.48 $ bit 0: +11 tail units (x1.25)
+XS5B TB F0 TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XM7A SA IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ bit 1: +24 sink units, the second stage in step with the first
+XS7A SA F1 OUT VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ a cascode when OUT is high: SA stays <= 1.0 V at 1.71 V
+XM7B SB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=60 l=2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ bit 0: +12 sink units
+XS7B SB F0 OUT VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
+
 * ---- input pair: lvt, weak inversion (gm/Id 23); INP on the output side, INN on the diode side
-XM1 D1 INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=690 l=3 nf=23 ad=104.4 as=104.4 pd=726.96 ps=726.96 m=2 mult=2 $ 4140 um2: flicker corner, offset 0.12 mV sigma
-XM2 O1 INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=690 l=3 nf=23 ad=104.4 as=104.4 pd=726.96 ps=726.96 m=2 mult=2 $ gm 2.3 mS; VGS 0.49 V leaves the tail 0.17 V at 0.63 V in
+XM1 D1 INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=690 l=3 nf=23 ad=104.4 as=104.4 pd=726.96 ps=726.96 m=2 mult=2 $ 4140 um2: sets the flicker corner and the offset sigma (budgets 2 kHz, 0.35 mV)
+XM2 O1 INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=690 l=3 nf=23 ad=104.4 as=104.4 pd=726.96 ps=726.96 m=2 mult=2 $ weak inversion for gm (en <= 5 nV/rtHz); lvt leaves the tail its headroom at 0.63 V in
 
 * ---- mirror: lvt (a regular pfet needs VSG ~ 1.1 V and would push the pair into triode at ss)
 XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=210 l=6 nf=15 ad=32.48 as=32.48 pd=228.64 ps=228.64 $ l = 6, 1260 um2: its flicker and offset (x gm3/gm1 = 0.26) stay below the pair's
-XM4 O1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=210 l=6 nf=15 ad=32.48 as=32.48 pd=228.64 ps=228.64 $ VSG 0.82 V at tt; D1 0.82 V at ss, 1.71 V, 0 C
+XM4 O1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=210 l=6 nf=15 ad=32.48 as=32.48 pd=228.64 ps=228.64 $ lvt: D1 stays high enough for the pair at ss, 1.71 V, 0 C
 
 * ---- second stage: the mirror's VSG at 240 uA (zero systematic offset), l = 1.5 for gain
-XM6 OUT O1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=98 l=1.5 nf=4 ad=14.21 as=21.315 pd=99.16 ps=148.74 $ gm 1.35 mS; sources up to ~400 uA
+XM6 OUT O1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=98 l=1.5 nf=4 ad=14.21 as=21.315 pd=99.16 ps=148.74 $ its gm sets the output pole; wide enough to source the network's peak current
 
 * ---- compensation: bottom plate of XCC on OUT (the low-impedance side)
-XRZ O1 NZ VSSA sky130_fd_pr__res_high_po w=2 l=9 $ 1.66 k > 1/gm6 = 0.74 k: LHP zero, PM >= 72 deg at ss/ff with res high/low
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mf=15 $ 27.3 pF: GBW = gm1/(2 pi Cc)
+XRZ O1 NZ VSSA sky130_fd_pr__res_high_po w=2 l=9 $ above 1/gm6: a left-half-plane zero near the output pole
+XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mf=15 $ 27.3 pF: GBW = gm1/(2 pi Cc), >= 8 MHz with the filter's pair well inside
 
 Cw_d1 D1 VSSA 3f $ estimated wire load
 Cw_o1 O1 VSSA 5f $ estimated wire load
 Cw_tail TAIL VSSA 5f $ estimated wire load
 Cw_nz NZ VSSA 3f $ estimated wire load
+Cw_ta TA VSSA 3f $ estimated wire load
+Cw_tb TB VSSA 2f $ estimated wire load
+Cw_sa SA VSSA 3f $ estimated wire load
+Cw_sb SB VSSA 2f $ estimated wire load
 .ends opamp

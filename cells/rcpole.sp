@@ -1,23 +1,4 @@
-* rcpole: the passive first pole of meestep, one R0-C0 section a side, with its fast-settle branches.
-*
-* Ports: P N     driver outputs (0 .. VR, the six-slot PWM)
-*        XP XN   pole outputs into the MFB (mfb.sp)
-*        FAST1 FAST0  fast-settle stage from the logic (VDDD levels); FAST = 3, 2, 1, 0 sets the
-*                bandwidth x2.5, x2, x1.5, x1 by switching copies of R0 in parallel
-*        VDDA VSSA
-*
-* Sizes (typical): R0 = 7 units of 1.2 kOhm = 8.4 kOhm, C0 = 113 stacked MIM pairs = 410.9 pF.
-* The filter (this block with mfb.sp) is placed at a real pole of 100 kHz and a pair of 160 kHz,
-* Q = 1.0, DC gain R3/(R0 + R1) = 3/7, about 1 nF a side (C0 + C1 + C2 = 0.99 nF).
-* Every resistor of the filter is built of one unit, res_high_po w = 5.73 um l = 19.9 um
-* (1.2 kOhm; 0.19 % sigma a unit, 0.07 % for R0's seven), so the ratios that set the DC gain are
-* ratios of unit counts and follow process and temperature together.
-* Fast-settle: bit 1 switches in a copy of R0 (7 units), bit 0 a copy of 2 R0 (14 units). Each
-* branch ends in a low-Vt transmission gate at the XP/XN end, its width in proportion to the
-* branch's conductance here and in mfb.sp, so that its on-resistance is the same small fraction
-* (0.1-0.75 %, largest at 0.9 V, ss, 0 C) of every branch: the switched resistors scale together
-* and the DC gain stays equal in every stage to within half the spread of that fraction.
-*
+* rcpole: the first pole, R0-C0 a side, with its fast-settle copies of R0
 .subckt rcpole P N XP XN FAST1 FAST0 VDDA VSSA
 
 * stage decode: local buffers on VDDA (FAST arrives at VDDD levels, equal to VDDA within the range)
@@ -35,7 +16,7 @@ XNb0 f0b f0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XPb0 f0b f0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- P side ----
-* R0: 7 units, P/N to X
+* R0: 7 units, P/N to X; every filter resistor is this unit, so the DC gain is a ratio of unit counts
 XR0P0 P r0p_1 VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XR0P1 r0p_1 r0p_2 VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XR0P2 r0p_2 r0p_3 VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9

@@ -1,15 +1,4 @@
-* refbuf: reference buffer, VR = (4/3)*VREF = 1.2 V for the driver inverters
-* Ports: VDDA VSSA VREF VR IB
-*   VREF  0.9 V bench reference, a MOS gate (no DC current)
-*   VR    1.2 V out; DC load 0-120 uA plus the drivers' pulses (~4 pC a 125 ns frame at mid-code)
-*   IB    10 uA sourced by the bias into the diode MNB
-* Error amplifier (NMOS pair, PMOS mirror) -> PMOS pass from VDDA -> VR; VR - 1 unit - FB - 3 units
-* - VSSA sets FB = (3/4)*VR; a mirror sink keeps the pass device on at zero load; 1.07 nF of
-* nfet_01v8 MOS decoupling on VR is the dominant pole, the pass gate gp the second.
-* Budget (tt): 160 uA from VDDA (+ the 10 uA IB from the bias), <= 200; loop 8.1 MHz, PM 68 deg at
-* zero load, 11 MHz, 60 deg at 120 uA (PM >= 60 deg at slow and fast too, IB from the bias's corner
-* value); VR 3.3 mV p-p with 4 pC a frame of driver pulses (<= 4.5 mV with 6.25 pC, every corner);
-* the pass device holds 120 uA with gp at 0.59 V at VDDA = 1.71 V (0.51 V drop-out), ss, 0 C.
+* refbuf: reference buffer, VR = (4/3) VREF, the drivers' supply, with its MOS decoupling
 .subckt refbuf VDDA VSSA VREF VR IB
 
 * ---- bias: IB diode and its mirrors, unit nfet w=4 l=2 at 10 uA

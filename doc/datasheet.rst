@@ -52,6 +52,45 @@ Pins
      - analog top
      - 0.6-1.2 V into 10 pF
 
+Block ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - block
+     - ports
+     - what they carry
+   * - bias
+     - VDDA VSSA IB_OA IB_RB
+     - IB_OA sources 20 uA (nominal) into the op-amp's diode, IB_RB 10 uA into the refbuf's
+   * - refbuf
+     - VDDA VSSA VREF VR IB
+     - VREF a MOS gate; VR = (4/3) VREF out, 0-120 uA of DC load plus the drivers' slot pulses;
+       IB the 10 uA from the bias
+   * - drv
+     - VDDA VSSA VR CLK RST_N PD ND P N
+     - VR the drivers' supply (the output PMOS sit in an n-well at VR); PD, ND captured on CLK
+       fall; RST_N low clears both flip-flops (P = N = 0); P = VR when the captured PD is 1,
+       else 0, N likewise
+   * - rcpole
+     - P N XP XN FAST1 FAST0 VDDA VSSA
+     - P, N from drv; XP, XN into the MFB; FAST1, FAST0 at logic levels (x2.5, x2, x1.5, x1 for
+       FAST = 3, 2, 1, 0)
+   * - mfb
+     - XP XN VREF VOUT FAST1 FAST0 VDDA VSSA IB
+     - inverting side XN -R1- A, A -C1- VSSA, A -R2- INN, INN -C2- VOUT, A -R3- VOUT; mirror side
+       XP -R1- B, B -C1- VSSA, B -R2- INP, INP -C2- VREF, B -R3- VREF; IB into the op-amp
+   * - opamp
+     - VDDA VSSA INP INN OUT IB F1 F0
+     - inputs at 0.70-0.92 V common mode over the codes (0.63 and 0.99 V in the static states);
+       OUT into the network and 10 pF; IB 20 uA into its diode; F1, F0 the decoded fast-settle
+       bits (VDDA levels) that add bias in the fast stages
+   * - meestep
+     - VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT
+     - the analog top; VOUT = VREF + (3/7) (VP - VN)avg
+
 Blocks
 ------
 

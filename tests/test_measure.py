@@ -93,6 +93,22 @@ class Ngspice(unittest.TestCase):
                     ngspice(deck, folder, name)
                 self.assertTrue((Path(folder) / f"{name}.log").is_file())
 
+    def test_a_non_zero_exit_fails_even_with_a_clean_log(self):
+        # a stand-in ngspice on PATH that writes a clean log and exits 1: only the exit status
+        # can tell the runner that the run failed
+        with tempfile.TemporaryDirectory() as folder:
+            fake = Path(folder) / "bin" / "ngspice"
+            fake.parent.mkdir()
+            fake.write_text("#!/bin/sh\necho 'Circuit: clean'\nexit 1\n")
+            fake.chmod(0o755)
+            path = os.environ["PATH"]
+            os.environ["PATH"] = f"{fake.parent}:{path}"
+            try:
+                with self.assertRaisesRegex(MeasureError, "exit code 1"):
+                    ngspice("* any\n.end\n", folder, "clean_but_failed")
+            finally:
+                os.environ["PATH"] = path
+
     def test_a_good_deck_writes_its_output(self):
         with tempfile.TemporaryDirectory() as folder:
             ngspice("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
@@ -216,10 +232,28 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(levels.figures(dict(table, **{"v(vout)": [0.6] * len(table["time"])}), 0, 0.9, 1.8)["error_mv"], 0.0)
 
     def test_missing_header_or_condition_fails(self):
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF"):
-            os.environ.pop(name, None)
-        with self.assertRaises(MeasureError):
-            levels.main(["2048"])
+        # the compiled logic stands in as an empty file, so that each case reaches the missing
+        # variable that it names rather than failing first on a missing build
+        saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF")}
+        vvp = levels.VVP
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = Path(folder) / "header.spice", Path(folder) / "cells.spice"
+            header.write_text("* header\n")
+            netlist.write_text("* cells\n")
+            levels.VVP = Path(folder) / "meestep_cosim.vvp"
+            levels.VVP.write_text("")
+            try:
+                for missing in saved:
+                    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="0.9")
+                    del os.environ[missing]
+                    with self.assertRaisesRegex(MeasureError, missing):
+                        levels.main(["2048"])
+            finally:
+                levels.VVP = vvp
+                for name, value in saved.items():
+                    os.environ.pop(name, None)
+                    if value is not None:
+                        os.environ[name] = value
 
     def test_deck_takes_the_code_and_the_corner(self):
         text = levels.deck(1208, "* header\n.param vdd=1.71", "/x/cells.spice")
@@ -289,10 +323,24 @@ class Loop(unittest.TestCase):
         with self.assertRaises(MeasureError):
             loop.phase_margin(freq, re_t[:-1], im_t)
 
+    def test_unity_frequency_of_a_one_pole_loop(self):
+        # T = a0 / (1 + j f / p1) falls through 1 at p1 sqrt(a0^2 - 1): 1 MHz for a0 = 1000, p1 = 1 kHz
+        freq, re_t, im_t = self.two_poles(p2=1e12)
+        self.assertAlmostEqual(loop.unity_frequency(freq, re_t, im_t) / 1e6, 1.0, delta=0.02)
+        freq, re_t, im_t = self.two_poles(a0=500.0, p2=1e12)
+        self.assertAlmostEqual(loop.unity_frequency(freq, re_t, im_t) / 1e6, 0.5, delta=0.01)
+
+    def test_unity_frequency_needs_a_crossing(self):
+        freq, re_t, im_t = self.two_poles()
+        with self.assertRaises(MeasureError):
+            loop.unity_frequency(freq[:40], re_t[:40], im_t[:40])
+        with self.assertRaises(MeasureError):
+            loop.unity_frequency(freq, [x / 1e4 for x in re_t], [x / 1e4 for x in im_t])
+
     def test_probe_copies_of_the_cells(self):
         mfb = loop.probe_mfb((ROOT / "cells" / "mfb.sp").read_text())
         self.assertIn(".subckt mfb_probe ", mfb)
-        self.assertRegex(mfb, r"(?m)^Xoa VDDA VSSA INP INN oa IB opamp$")
+        self.assertRegex(mfb, r"(?m)^Xoa VDDA VSSA INP INN oa IB f1 f0 opamp$")
         self.assertRegex(mfb, r"(?m)^Vprb oa VOUT dc 0 ac 0$")
         refbuf = loop.probe_refbuf((ROOT / "cells" / "refbuf.sp").read_text())
         self.assertRegex(refbuf, r"(?m)^XMN1 \S+ fbg ")

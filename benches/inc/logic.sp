@@ -10,8 +10,9 @@
 * Limits met with ngspice-45 and Icarus 13 (ivlng): one tran a session (a second tran, with or
 * without reset, finds the logic dead: warning "mismatched XSPICE/co-simulator input counts:
 * 14/0", PD = ND = 0); one instance a session (a second crashes ngspice: one libvvp a process);
-* ngspice lowercases the vvp path, so the root's path must have no capitals; a missing .vvp gave
-* that warning too (and once a hang).
+* ngspice lowercases the vvp path: a root with capitals fails unless the .vvp is reached through a
+* lowercase path (signoff links the compiled logic into each deck's run folder; levels.py links it
+* into each of its own); a missing .vvp gave that warning too (and once a hang).
 .subckt meestep_logic_sim CLK RST_N CODE11 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3
 + CODE2 CODE1 CODE0 PD ND FAST1 FAST0
 .model meestep_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)
