@@ -86,7 +86,7 @@ def probe_refbuf(netlist):
 
 def probe_mfb(text):
     """mfb -> mfb_probe: the op-amp drives oa; Vprb joins oa to VOUT, Iprb injects into oa."""
-    text, n = re.subn(r"(?im)^(Xoa VDDA VSSA INP INN )VOUT( IB f1 f0 opamp)\s*$",
+    text, n = re.subn(r"(?im)^(Xoa VDDA VSSA INP INN )VOUT( IB opamp)\s*$",
                       r"\1oa\2\nVprb oa VOUT dc 0 ac 0\nIprb 0 oa dc 0 ac 0", text)
     if n != 1:
         raise MeasureError("mfb: no op-amp instance Xoa driving VOUT to break the loop at")

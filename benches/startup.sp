@@ -21,7 +21,7 @@ vdda vdda 0 pwl(0 0 0.1u {vdd})
 xba vdda 0 oaa rba bias
 vmoaa oaa oada 0
 vmrba rba rbda 0
-XOAa vdda 0 vref vref ooa oada 0 0 opamp
+XOAa vdda 0 vref vref ooa oada opamp
 COa ooa 0 10p
 xra vdda 0 vref vra rbda refbuf
 ika 0 xba.nb pulse(0 20u 1.2m 10n 10n 1u 1)
@@ -31,7 +31,7 @@ vddb vddb 0 pwl(0 0 10u {vdd})
 xbb vddb 0 oab rbb bias
 vmoab oab oadb 0
 vmrbb rbb rbdb 0
-XOAb vddb 0 vref vref oob oadb 0 0 opamp
+XOAb vddb 0 vref vref oob oadb opamp
 COb oob 0 10p
 xrb vddb 0 vref vrb rbdb refbuf
 ikb 0 xbb.nb pulse(0 20u 1.2m 10n 10n 1u 1)
@@ -41,7 +41,7 @@ vddc vddc 0 pwl(0 0 1m {vdd})
 xbc vddc 0 oac rbc bias
 vmoac oac oadc 0
 vmrbc rbc rbdc 0
-XOAc vddc 0 vref vref ooc oadc 0 0 opamp
+XOAc vddc 0 vref vref ooc oadc opamp
 COc ooc 0 10p
 xrc vddc 0 vref vrc rbdc refbuf
 ikc 0 xbc.nb pulse(0 20u 1.2m 10n 10n 1u 1)
@@ -52,7 +52,7 @@ vdd4 vdd4 0 pwl(0 0 10u {vdd})
 xbd vdd4 0 oad rbd bias
 vmoad oad oadd 0
 vmrbd rbd rbdd 0
-XOAd vdd4 0 vref vref ood oadd 0 0 opamp
+XOAd vdd4 0 vref vref ood oadd opamp
 COd ood 0 10p
 xrd vdd4 0 vref vrd rbdd refbuf
 ihd xbd.nb 0 pwl(0 30u 0.5m 30u 0.501m 0)

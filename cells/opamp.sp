@@ -1,23 +1,10 @@
-* opamp: two-stage Miller op-amp (low-Vt NMOS pair, PMOS mirror, PMOS common source), fast-settle boost
-.subckt opamp VDDA VSSA INP INN OUT IB F1 F0
+* opamp: two-stage Miller op-amp (low-Vt NMOS pair, PMOS mirror, PMOS common source)
+.subckt opamp VDDA VSSA INP INN OUT IB
 
 * ---- bias: IB diode and its mirrors, unit finger w=5 l=2 at 5 uA
 XMB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ diode, 4 units = IB
 XM5 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=220 l=2 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34 $ tail 44 units = 11 IB = 220 uA: the pair's gm sets en <= 5 nV
 XM7 OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=240 l=2 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ sink 48 units = 240 uA: sinks the network's 85 uA (x2.5, 0.39 V out) with room
-
-* ---- fast-settle boost: F1, F0 (VDDA levels, decoded in mfb.sp) add tail and sink units, x1.75 /
-* x1.5 / x1.25 for FAST = 3 / 2 / 1, so that the loop gain at the filter's faster pair does not fall
-* as every resistor is divided (x2.5 and more fell short of 50 deg of margin at x2.5). The units share
-* the IB gate line; each switch sits in the drain, so switching moves no gate charge on IB.
-XM5A TA IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=110 l=2 nf=22 ad=15.95 as=17.4 pd=116.38 ps=126.96 $ bit 1: +22 tail units (x1.5 alone)
-XS5A TA F1 TAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ a few tens of ohms: a few mV of the tail unit's headroom
-XM5B TB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=55 l=2 nf=11 ad=8.7 as=8.7 pd=60.48 ps=60.48 $ bit 0: +11 tail units (x1.25)
-XS5B TB F0 TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XM7A SA IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ bit 1: +24 sink units, the second stage in step with the first
-XS7A SA F1 OUT VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ a cascode when OUT is high: SA stays <= 1.0 V at 1.71 V
-XM7B SB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=60 l=2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ bit 0: +12 sink units
-XS7B SB F0 OUT VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * ---- input pair: lvt, weak inversion (gm/Id 23); INP on the output side, INN on the diode side
 XM1 D1 INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=690 l=3 nf=23 ad=104.4 as=104.4 pd=726.96 ps=726.96 m=2 mult=2 $ 4140 um2: sets the flicker corner and the offset sigma (budgets 2 kHz, 0.35 mV)
@@ -38,8 +25,4 @@ Cw_d1 D1 VSSA 3f $ estimated wire load
 Cw_o1 O1 VSSA 5f $ estimated wire load
 Cw_tail TAIL VSSA 5f $ estimated wire load
 Cw_nz NZ VSSA 3f $ estimated wire load
-Cw_ta TA VSSA 3f $ estimated wire load
-Cw_tb TB VSSA 2f $ estimated wire load
-Cw_sa SA VSSA 3f $ estimated wire load
-Cw_sb SB VSSA 2f $ estimated wire load
 .ends opamp

@@ -340,7 +340,7 @@ class Loop(unittest.TestCase):
     def test_probe_copies_of_the_cells(self):
         mfb = loop.probe_mfb((ROOT / "cells" / "mfb.sp").read_text())
         self.assertIn(".subckt mfb_probe ", mfb)
-        self.assertRegex(mfb, r"(?m)^Xoa VDDA VSSA INP INN oa IB f1 f0 opamp$")
+        self.assertRegex(mfb, r"(?m)^Xoa VDDA VSSA INP INN oa IB opamp$")
         self.assertRegex(mfb, r"(?m)^Vprb oa VOUT dc 0 ac 0$")
         refbuf = loop.probe_refbuf((ROOT / "cells" / "refbuf.sp").read_text())
         self.assertRegex(refbuf, r"(?m)^XMN1 \S+ fbg ")

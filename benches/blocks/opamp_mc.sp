@@ -14,85 +14,85 @@
 vdd vdda 0 {vdd}
 vin inp 0 {vcm}
 ib0 vdda ib0 {ibias}
-x0 vdda 0 inp out0 out0 ib0 0 0 opamp
+x0 vdda 0 inp out0 out0 ib0 opamp
 ib1 vdda ib1 {ibias}
-x1 vdda 0 inp out1 out1 ib1 0 0 opamp
+x1 vdda 0 inp out1 out1 ib1 opamp
 ib2 vdda ib2 {ibias}
-x2 vdda 0 inp out2 out2 ib2 0 0 opamp
+x2 vdda 0 inp out2 out2 ib2 opamp
 ib3 vdda ib3 {ibias}
-x3 vdda 0 inp out3 out3 ib3 0 0 opamp
+x3 vdda 0 inp out3 out3 ib3 opamp
 ib4 vdda ib4 {ibias}
-x4 vdda 0 inp out4 out4 ib4 0 0 opamp
+x4 vdda 0 inp out4 out4 ib4 opamp
 ib5 vdda ib5 {ibias}
-x5 vdda 0 inp out5 out5 ib5 0 0 opamp
+x5 vdda 0 inp out5 out5 ib5 opamp
 ib6 vdda ib6 {ibias}
-x6 vdda 0 inp out6 out6 ib6 0 0 opamp
+x6 vdda 0 inp out6 out6 ib6 opamp
 ib7 vdda ib7 {ibias}
-x7 vdda 0 inp out7 out7 ib7 0 0 opamp
+x7 vdda 0 inp out7 out7 ib7 opamp
 ib8 vdda ib8 {ibias}
-x8 vdda 0 inp out8 out8 ib8 0 0 opamp
+x8 vdda 0 inp out8 out8 ib8 opamp
 ib9 vdda ib9 {ibias}
-x9 vdda 0 inp out9 out9 ib9 0 0 opamp
+x9 vdda 0 inp out9 out9 ib9 opamp
 ib10 vdda ib10 {ibias}
-x10 vdda 0 inp out10 out10 ib10 0 0 opamp
+x10 vdda 0 inp out10 out10 ib10 opamp
 ib11 vdda ib11 {ibias}
-x11 vdda 0 inp out11 out11 ib11 0 0 opamp
+x11 vdda 0 inp out11 out11 ib11 opamp
 ib12 vdda ib12 {ibias}
-x12 vdda 0 inp out12 out12 ib12 0 0 opamp
+x12 vdda 0 inp out12 out12 ib12 opamp
 ib13 vdda ib13 {ibias}
-x13 vdda 0 inp out13 out13 ib13 0 0 opamp
+x13 vdda 0 inp out13 out13 ib13 opamp
 ib14 vdda ib14 {ibias}
-x14 vdda 0 inp out14 out14 ib14 0 0 opamp
+x14 vdda 0 inp out14 out14 ib14 opamp
 ib15 vdda ib15 {ibias}
-x15 vdda 0 inp out15 out15 ib15 0 0 opamp
+x15 vdda 0 inp out15 out15 ib15 opamp
 ib16 vdda ib16 {ibias}
-x16 vdda 0 inp out16 out16 ib16 0 0 opamp
+x16 vdda 0 inp out16 out16 ib16 opamp
 ib17 vdda ib17 {ibias}
-x17 vdda 0 inp out17 out17 ib17 0 0 opamp
+x17 vdda 0 inp out17 out17 ib17 opamp
 ib18 vdda ib18 {ibias}
-x18 vdda 0 inp out18 out18 ib18 0 0 opamp
+x18 vdda 0 inp out18 out18 ib18 opamp
 ib19 vdda ib19 {ibias}
-x19 vdda 0 inp out19 out19 ib19 0 0 opamp
+x19 vdda 0 inp out19 out19 ib19 opamp
 ib20 vdda ib20 {ibias}
-x20 vdda 0 inp out20 out20 ib20 0 0 opamp
+x20 vdda 0 inp out20 out20 ib20 opamp
 ib21 vdda ib21 {ibias}
-x21 vdda 0 inp out21 out21 ib21 0 0 opamp
+x21 vdda 0 inp out21 out21 ib21 opamp
 ib22 vdda ib22 {ibias}
-x22 vdda 0 inp out22 out22 ib22 0 0 opamp
+x22 vdda 0 inp out22 out22 ib22 opamp
 ib23 vdda ib23 {ibias}
-x23 vdda 0 inp out23 out23 ib23 0 0 opamp
+x23 vdda 0 inp out23 out23 ib23 opamp
 ib24 vdda ib24 {ibias}
-x24 vdda 0 inp out24 out24 ib24 0 0 opamp
+x24 vdda 0 inp out24 out24 ib24 opamp
 ib25 vdda ib25 {ibias}
-x25 vdda 0 inp out25 out25 ib25 0 0 opamp
+x25 vdda 0 inp out25 out25 ib25 opamp
 ib26 vdda ib26 {ibias}
-x26 vdda 0 inp out26 out26 ib26 0 0 opamp
+x26 vdda 0 inp out26 out26 ib26 opamp
 ib27 vdda ib27 {ibias}
-x27 vdda 0 inp out27 out27 ib27 0 0 opamp
+x27 vdda 0 inp out27 out27 ib27 opamp
 ib28 vdda ib28 {ibias}
-x28 vdda 0 inp out28 out28 ib28 0 0 opamp
+x28 vdda 0 inp out28 out28 ib28 opamp
 ib29 vdda ib29 {ibias}
-x29 vdda 0 inp out29 out29 ib29 0 0 opamp
+x29 vdda 0 inp out29 out29 ib29 opamp
 ib30 vdda ib30 {ibias}
-x30 vdda 0 inp out30 out30 ib30 0 0 opamp
+x30 vdda 0 inp out30 out30 ib30 opamp
 ib31 vdda ib31 {ibias}
-x31 vdda 0 inp out31 out31 ib31 0 0 opamp
+x31 vdda 0 inp out31 out31 ib31 opamp
 ib32 vdda ib32 {ibias}
-x32 vdda 0 inp out32 out32 ib32 0 0 opamp
+x32 vdda 0 inp out32 out32 ib32 opamp
 ib33 vdda ib33 {ibias}
-x33 vdda 0 inp out33 out33 ib33 0 0 opamp
+x33 vdda 0 inp out33 out33 ib33 opamp
 ib34 vdda ib34 {ibias}
-x34 vdda 0 inp out34 out34 ib34 0 0 opamp
+x34 vdda 0 inp out34 out34 ib34 opamp
 ib35 vdda ib35 {ibias}
-x35 vdda 0 inp out35 out35 ib35 0 0 opamp
+x35 vdda 0 inp out35 out35 ib35 opamp
 ib36 vdda ib36 {ibias}
-x36 vdda 0 inp out36 out36 ib36 0 0 opamp
+x36 vdda 0 inp out36 out36 ib36 opamp
 ib37 vdda ib37 {ibias}
-x37 vdda 0 inp out37 out37 ib37 0 0 opamp
+x37 vdda 0 inp out37 out37 ib37 opamp
 ib38 vdda ib38 {ibias}
-x38 vdda 0 inp out38 out38 ib38 0 0 opamp
+x38 vdda 0 inp out38 out38 ib38 opamp
 ib39 vdda ib39 {ibias}
-x39 vdda 0 inp out39 out39 ib39 0 0 opamp
+x39 vdda 0 inp out39 out39 ib39 opamp
 
 .control
 set num_threads=1

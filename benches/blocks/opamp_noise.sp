@@ -12,7 +12,7 @@
 vdd vdda 0 {vdd}
 vin inp 0 dc {vcm} ac 1
 ib vdda ib {ibias}
-xa vdda 0 inp inn out ib 0 0 opamp
+xa vdda 0 inp inn out ib opamp
 lf out inn 1g
 cf inn 0 1
 cl out 0 10p

@@ -17,13 +17,13 @@ vdd vdda 0 {vdd}
 vin inp 0 dc {vcm} ac 1
 * a: 10 pF only
 iba vdda iba {ibias}
-xa vdda 0 inp inna outa iba 0 0 opamp
+xa vdda 0 inp inna outa iba opamp
 lfa outa inna 1g
 cfa inna 0 1
 cla outa 0 10p
 * b: 10 pF and the network's DC path
 ibb vdda ibb {ibias}
-xb vdda 0 inp innb outb ibb 0 0 opamp
+xb vdda 0 inp innb outb ibb opamp
 lfb outb innb 1g
 cfb innb 0 1
 clb outb 0 10p
