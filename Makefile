@@ -7,7 +7,7 @@ BUILD := build
 VVP   := $(BUILD)/rtl/meestep_cosim.vvp
 RTL   := $(wildcard rtl/*.sv) rtl/cosim/meestep_cosim.sv
 
-.PHONY: all rtl run test test-python test-rtl signoff clean
+.PHONY: all rtl run test test-python test-rtl signoff clean trace sweep settle-sweep
 
 all: rtl
 
@@ -16,6 +16,21 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s meestep_cosim -o $@ $(RTL)
+
+# the logic's PD/ND/FAST a slot, for the ideal-part network (tools/logic_trace.sv, tools/network.py)
+TRACE := $(BUILD)/tools/logic_trace.vvp
+trace: $(TRACE)
+$(TRACE): tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s logic_trace -o $@ tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
+
+# every code's worst 2 us ripple window on the ideal-part network, five RC scales (minutes, 2 cores)
+sweep:
+	python3 tools/ripple_sweep.py --workers 2 --summary doc/ripple_sweep.txt
+
+# the 150 mV step on the ideal-part network: the review's cases, then schedules and op-amp GBW
+settle-sweep:
+	python3 tools/settle_sweep.py all --gbw 8,12.8,16 --fast-mult 1,1.5,2 --n3 14:24:1 --n2 0:4:1 --n1 8:40:4 --phases 8
 
 run: rtl
 	signoff sim signoff/meestep.toml levels --corner tt

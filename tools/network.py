@@ -227,7 +227,11 @@ def settled_state(net, code):
 def read_trace(path):
     """The trace of tools/logic_trace.sv: (header lines, array [slots, instances] of uint8
     {pd, nd, fast[1:0]}). Fails on X/Z, ragged lines or a count that disagrees with the header."""
-    raw = open(path, "rb").read()
+    try:
+        with open(path, "rb") as f:
+            raw = f.read()
+    except OSError as error:
+        raise NetworkError(f"{path}: {error.strerror}") from None
     lines = raw.split(b"\n")
     header = []
     while lines and lines[0].startswith(b"#"):

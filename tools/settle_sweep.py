@@ -49,6 +49,7 @@ LO, HI = 1536, 2560
 SAMPLES = 2
 HOLD_SLOTS = 624            # 13 us before the step: the step at the fall in slot 623 (t = 13 us)
 AFTER_SLOTS = 576           # 12 us after it
+PHASE_SLOTS = 24            # a later step phase: 4 frames later
 WORKERS = 2
 
 
@@ -155,34 +156,43 @@ def bench_case(n3, n2, n1, opamps, rcs=(0.789, 1.257)):
     return res
 
 
-def settled_traces(schedules):
-    """Traces of the settled up and down steps for each (n3, n2, n1): {sched: [slots, 2]}."""
-    nslots = HOLD_SLOTS + AFTER_SLOTS
-    lines = [f"{LO} {HOLD_SLOTS - 1} {HI}", f"{HI} {HOLD_SLOTS - 1} {LO}"]
+def settled_traces(schedules, phases=1):
+    """Traces of the settled up and down steps for each (n3, n2, n1): {sched: [slots, 2 phases]},
+    columns (up, down) for phase 0, then phase 1, ...: phase p steps PHASE_SLOTS p slots later
+    (4 frames a phase; the held codes' MASH patterns repeat every 32 frames)."""
+    nslots = HOLD_SLOTS + PHASE_SLOTS * (phases - 1) + AFTER_SLOTS
+    lines = []
+    for p in range(phases):
+        ev = HOLD_SLOTS + PHASE_SLOTS * p - 1
+        lines += [f"{LO} {ev} {HI}", f"{HI} {ev} {LO}"]
+    tag = "settled%s_%%d_%%d_%%d" % ("" if phases == 1 else f"_p{phases}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        got = pool.map(lambda s: trace(*s, lines, nslots, "settled_%d_%d_%d" % s), schedules)
+        got = pool.map(lambda s: trace(*s, lines, nslots, tag % s), schedules)
         return dict(zip(schedules, got))
 
 
-def settled_case(traces, keys, nets_of, mean_drive=False):
-    """Settle (seconds) of the settled up/down steps: [len(keys), nets, 2] for the traces of
-    keys (each [slots, 2]), every net of nets_of (a list of Networks)."""
-    nets = nets_of
-    nslots = HOLD_SLOTS + AFTER_SLOTS
-    tr = np.concatenate([traces[k] for k in keys], axis=1)             # [slots, 2 K]
-    codes = np.array([LO, HI] * len(keys))
+def settled_case(traces, keys, nets):
+    """Settle (seconds) of the settled up/down steps: [len(keys), nets, 2 phases] (up, down for
+    each phase) for the traces of keys (each [slots, 2 phases], settled_traces), every net."""
+    tr = np.concatenate([traces[k] for k in keys], axis=1)             # [slots, 2 P K]
+    nslots, ncol = tr.shape[0], traces[keys[0]].shape[1]
+    phases = ncol // 2
+    codes = np.array([LO, HI] * phases * len(keys))
     x0 = np.stack([np.stack([n.start(nw.settled_state(n, c)) for c in codes]) for n in nets])
     v, _, _ = nw.simulate(nets, tr, x0, samples=SAMPLES)
     t = nw.sample_times(nslots, SAMPLES)
-    t_ev = HOLD_SLOTS * nw.T_SLOT
     t_end = t[-1]
-    before = window_mean(t, v, t_ev - FINAL, t_ev)
+    v = v.reshape(len(nets), len(keys), phases, 2, -1)
     final = window_mean(t, v, t_end - FINAL, t_end + 1e-12)
-    moved = np.abs(final - before)
-    if (np.abs(moved - STEP_V) > 0.1 * STEP_V).any():
-        raise SweepError(f"settled case: a step moved VOUT by {moved.min()} .. {moved.max()} V")
-    st = settle_time(t, v, t_ev, t_end, final)                          # [nets, 2K]
-    return st.reshape(len(nets), len(keys), 2).transpose(1, 0, 2)
+    st = np.zeros(v.shape[:-1])
+    for p in range(phases):
+        t_ev = (HOLD_SLOTS + PHASE_SLOTS * p) * nw.T_SLOT
+        before = window_mean(t, v[:, :, p], t_ev - FINAL, t_ev)
+        moved = np.abs(final[:, :, p] - before)
+        if (np.abs(moved - STEP_V) > 0.1 * STEP_V).any():
+            raise SweepError(f"settled case: a step moved VOUT by {moved.min()} .. {moved.max()} V")
+        st[:, :, p] = settle_time(t, v[:, :, p], t_ev, t_end, final[:, :, p])
+    return st.reshape(len(nets), len(keys), ncol).transpose(1, 0, 2)
 
 
 def mean_drive_case(tr, net, code_a, code_b):
@@ -259,20 +269,22 @@ def parse_range(text):
     return list(range(a, b + 1, s))
 
 
-def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12):
+def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12, phases=1):
     t0 = time.time()
     base = [(n3, n2, n1) for n3 in n3s for n2 in n2s for n1 in n1s]
     needed = sorted({(n3 + d, n2, n1) for n3, n2, n1 in base for d in (-4, 0, 4) if n3 + d >= 1})
     base = [s for s in base if s[0] - 4 >= 1]
-    trs = settled_traces(needed)
+    trs = settled_traces(needed, phases)
     write(f"# sweep: {len(base)} schedules (N3 +- 4 each: {len(needed)} logic runs), GBW {gbws} MHz,")
+    write(f"# the step at {phases} phase(s) of the MASH pattern (13 us after reset, then every 4 frames)")
     write(f"# FAST multipliers {mults}, RC {RC}; figure: the worst of up/down over N3-4, N3, N3+4 and RC")
     results = []
     for g, m in itertools.product(gbws, mults):
         nets = [nw.Network(rc=rc, gbw=g * 1e6, gbw_fast=m) for rc in RC]
         res = {}
-        for i in range(0, len(needed), 150):
-            keys = needed[i:i + 150]
+        per = max(1, 300 // (2 * phases))
+        for i in range(0, len(needed), per):
+            keys = needed[i:i + per]
             st = settled_case(trs, keys, nets)                     # [K, rc, 2]
             for k, s in zip(keys, st):
                 res[k] = s
@@ -284,7 +296,7 @@ def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12):
               f"  ({time.time() - t0:.0f} s)")
     results.sort(key=lambda r: r[0])
     write("")
-    write("best candidates: worst settle (us) over RC x0.747..x1.33, N3-4..N3+4, up and down;")
+    write("best candidates: worst settle (us) over RC x0.747..x1.33, N3-4..N3+4, up and down, step phases;")
     write("then per RC the worst over N3 +- 4 and up/down, and the N3-4 / N3 / N3+4 worst")
     write("  worst  GBW MHz  xFAST  (N3,N2,N1)   " + "  ".join(f"{RC_NAME[rc]:>11}" for rc in RC) + "   N3-4  N3  N3+4")
     for worst, g, m, s, arr in results[:keep]:
@@ -309,6 +321,7 @@ def main():
     ap.add_argument("--n2", default="0:8:2")
     ap.add_argument("--n1", default="0:24:3")
     ap.add_argument("--keep", type=int, default=15)
+    ap.add_argument("--phases", type=int, default=1, help="step phases (every 4 frames) to take the worst of")
     a = ap.parse_args()
     lines = []
 
@@ -324,7 +337,7 @@ def main():
             write("")
         if a.what in ("sweep", "all"):
             sweep(write, [float(x) for x in a.gbw.split(",")], [float(x) for x in a.fast_mult.split(",")],
-                  parse_range(a.n3), parse_range(a.n2), parse_range(a.n1), a.keep)
+                  parse_range(a.n3), parse_range(a.n2), parse_range(a.n1), a.keep, a.phases)
     except (SweepError, nw.NetworkError) as error:
         print(f"settle_sweep error: {error}")
         sys.exit(1)
