@@ -1,16 +1,24 @@
 """levels: DVFS levels held on the whole circuit, transistors with the logic acting.
 
 A command bench, since ngspice's d_cosim (Icarus) runs one transient a process: each held code is
-one ngspice run of benches/levels.sp (the deck: the analog top, the logic, the sources, an .ic
-near the code's settled state, 20 us) in its own folder, all codes at once. The cells are the very
-netlist that signoff gives ($SIGNOFF_NETLIST), with its models and corner ($SIGNOFF_HEADER).
+one ngspice run of benches/levels.sp (the deck: the analog top, the logic, the sources, HOLD us)
+in its own folder, all codes at once. The cells are the very netlist that signoff gives
+($SIGNOFF_NETLIST), with its models and corner ($SIGNOFF_HEADER).
+
+Codes: both ends, mid-code, and the WORST worst codes of the corner's RC scale (tt x1, slow x1.257,
+fast x0.789) in the committed ripple table doc/ripple_sweep.txt. Each run starts settled, from the
+moment HOLD before the end of the code's worst 2 us window: in the run's folder the logic runs
+from reset and the ideal network (tools/network.py) follows it for the ripple sweep's 324 us to
+find that window; the logic's registers at that moment go to state.txt (loaded by rtl/cosim) and
+the network's node voltages to the deck's .ic (tools/settled_start.py; nothing kept between runs).
+So the last 2 us hold the code's worst burst.
 
 For each code the last two 2 us windows' means must agree within 0.1 mV (else the hold was too
 short and no figure stands); then error_mv = |mean of the last 2 us - ideal|, ripple_mv =
 peak-to-peak over the last 2 us, power_mw = VDD x the mean VDDA current over the last 2 us, and
 vr_pp_mv = VR's peak-to-peak there. Each is printed once a code; signoff judges every value.
 The logic must have acted: PD must have toggled in the last 2 us unless the code holds it.
-Usage: python3 benches/levels.py [CODE ...]   (default: both ends, mid-code, the burst codes)
+Usage: python3 benches/levels.py [CODE ...]   (default: both ends, mid-code, the worst codes)
 """
 
 import concurrent.futures
@@ -20,12 +28,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import settled_start  # noqa: E402
 from measure import MeasureError, condition, ideal_vout, ngspice, read_table, run, window_mean, window_pp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CODES = (0, 1208, 2048, 2888, 4095)
-WORKERS = 5                     # ngspice runs at once, one thread each: every code of a corner together
+FIXED = (0, 2048, 4095)
+WORST = 3                       # the corner's worst codes of doc/ripple_sweep.txt
+TABLE = ROOT / "doc" / "ripple_sweep.txt"
+WORKERS = 6                     # ngspice runs at once, one thread each: every code of a corner together
 WINDOW = 2e-6
+HOLD = 10e-6                    # from the settled start: the last two 2 us windows and 6 us before
 AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 
@@ -51,38 +64,51 @@ def figures(table, code, vref, vdd):
     }
 
 
-def deck(code, header, netlist):
-    """benches/levels.sp for one code, with signoff's header and cells; the logic's model is
-    linked into the run's folder, since ngspice lowers the case of a d_cosim path."""
+def deck(code, header, netlist, params):
+    """benches/levels.sp for one code, with signoff's header and cells and the settled start's
+    parameters; the logic's model is linked into the run's folder (ngspice lowers the case of a
+    d_cosim path) and loads the saved state."""
     text = (ROOT / "benches" / "levels.sp").read_text()
     logic = (ROOT / "benches" / "inc" / "logic.sp").read_text()
-    logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]', 'sim_args=["./meestep_cosim.vvp"]', logic)
+    logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]',
+                       'sim_args=["./meestep_cosim.vvp" "+state=./state.txt"]', logic)
     text, m = re.subn(r"(?m)^\.include \$ROOT/benches/inc/logic\.sp\s*$", lambda _: logic, text)
     if n != 1 or m != 1:
         raise MeasureError("benches/levels.sp or benches/inc/logic.sp: the logic's model line is not where expected")
     body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
     # the deck's own defaults for a hand run give way to the corner's (in the header) and the code
     body, n = re.subn(r"(?m)^\.param vdd=\S+ vddd=\S+ vref=\S+ code=\S+\s*$", "", body)
-    if n != 1:
-        raise MeasureError("benches/levels.sp: its line of default parameters is not where expected")
-    return f"* levels, code {code}\n{header}\n.param code={code}\n.include \"{netlist}\"\n{body}\n.end\n"
+    body, m = re.subn(r"(?m)^tran 1n 10u$", f"tran 1n {HOLD:.6g}", body)
+    if n != 1 or m != 1:
+        raise MeasureError("benches/levels.sp: its default parameters or tran line are not where expected")
+    return (f"* levels, code {code}\n{header}\n.param code={code}\n{settled_start.param_lines(params)}"
+            f".include \"{netlist}\"\n{body}\n.end\n")
 
 
-def simulate(folder, code, header, netlist):
+def simulate(folder, code, header, netlist, rc, vref):
     place = Path(folder) / f"code_{code}"
     place.mkdir(parents=True, exist_ok=True)
     link = place / "meestep_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(VVP)
     try:
-        ngspice(deck(code, header, netlist), place, "levels")
-    except MeasureError as error:
+        k, pp, where = settled_start.burst_start(place, code, rc, vref, HOLD)
+        params = settled_start.start(place, code, rc, vref, k)
+        (place / "start.txt").write_text(
+            f"code {code}, RC x{rc}: worst 2 us window of the ideal network {pp * 1e3:.3f} mV from slot {where:.1f};"
+            f" the run starts at the CLK fall in slot {k}\n")
+        ngspice(deck(code, header, netlist, params), place, "levels")
+    except (MeasureError, settled_start.StartError) as error:
         raise MeasureError(f"code {code}: {error}") from None
     return read_table(place / "levels.txt", ["v(vout)", "v(xdut.vr)", "i(vdda)", "v(pd)"])
 
 
 def main(args):
-    codes = [int(word) for word in args] or list(CODES)
+    try:
+        rc = settled_start.corner_rc(os.environ.get("SIGNOFF_CORNER", ""))
+        codes = [int(word) for word in args] or [*FIXED, *settled_start.worst_codes(TABLE, rc, WORST, FIXED)]
+    except settled_start.StartError as error:
+        raise MeasureError(str(error)) from None
     if not VVP.is_file():
         raise MeasureError(f"{VVP} is missing: build the logic first (make rtl)")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -94,7 +120,7 @@ def main(args):
     vref, vdd = condition("vref"), condition("vdd")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tables = dict(zip(codes, pool.map(lambda c: simulate(folder, c, header, netlist), codes)))
+        tables = dict(zip(codes, pool.map(lambda c: simulate(folder, c, header, netlist, rc, vref), codes)))
     for code in codes:
         found = figures(tables[code], code, vref, vdd)
         for name in ("error_mv", "ripple_mv", "power_mw", "vr_pp_mv"):

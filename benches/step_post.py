@@ -30,6 +30,22 @@ def settle(table, t_up, t_down, t_end):
     return up, down
 
 
+def one_step(table, t_step, t_end):
+    """A single step from a settled start (benches/step.py): (settle time, move in V). Before: the
+    mean of the 1 us before t_step; final: the mean of the last 1 us before t_end; the move must be
+    150 mV +- 15 mV, or no figure stands."""
+    t, vout = table["time"], table["v(vout)"]
+    if t_step < t[0] + FINAL or t_end > t[-1] + 1e-15 or t_end - t_step < 2 * FINAL:
+        raise MeasureError(f"the record {t[0]:g} .. {t[-1]:g} s does not hold 1 us before the step at {t_step:g} s "
+                           f"and a settled end at {t_end:g} s")
+    before = window_mean(t, vout, t_step - FINAL, t_step)
+    final = window_mean(t, vout, t_end - FINAL, t_end)
+    moved = final - before
+    if abs(abs(moved) - STEP) > 0.1 * STEP:
+        raise MeasureError(f"the step moved VOUT by {moved * 1e3:.2f} mV, not 150 mV")
+    return settle_time(t, vout, t_step, t_end, final, BAND), moved
+
+
 def main(args):
     if len(args) != 3:
         raise MeasureError("usage: step_post.py T_UP T_DOWN T_END")

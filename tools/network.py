@@ -323,3 +323,16 @@ def sample_times(nslots, samples=2, first_slot=0):
     """The times of simulate's VOUT samples, in seconds from time 0 of the bench."""
     k = np.arange(first_slot * samples, (first_slot + nslots) * samples) / samples
     return T_SLOT / 2 + k * T_SLOT
+
+
+def state_at_fall(net, trace, x0, k):
+    """The state at the CLK fall inside slot k (where P/N take slot k's PD/ND), for one case:
+    trace [slots] of {pd, nd, fast} from rise 0, x0 the state at rise 0 (network.start)."""
+    trace = np.asarray(trace)
+    if not 0 <= k < len(trace):
+        raise NetworkError(f"slot {k} is outside the trace of {len(trace)} slots")
+    _, x, prev = simulate([net], trace[:k, None], np.asarray(x0)[None, None, :], keep=False) if k else \
+        (None, np.asarray(x0)[None, None, :], np.zeros((1, 1), dtype=np.int64))
+    p, g = net.discrete(int(trace[k] & 3), net.delay)
+    pn = int(prev[0, 0])
+    return p @ x[0, 0] + g @ net.u(pn >> 1, pn & 1)

@@ -1,11 +1,19 @@
-* meestep: an .ic near the settled state of code {code} (ideal parts; doc/datasheet.rst, transfer),
-* for the benches that start at a code (levels, step): the filter's capacitor nodes, VOUT and VR.
-* Needs .param code and vref. The fractions 0.35 and 0.3 are rough places between the drivers' and
-* VREF's levels; the benches' own settling checks, not this .ic, decide whether a figure stands.
-.param vr0={4/3*vref}
-.param vd0={(2/3*vref*(1+code/4096) - vref)*7/3}
-.param vp0={vr0/2 + vd0/2} vn0={vr0/2 - vd0/2}
-.param vb0={vref + 0.3*(vp0 - vref)}
-.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
-.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
-.ic v(vout)={2/3*vref*(1+code/4096)} v(xdut.vr)={vr0}
+* meestep: the settled start of the levels and step benches (tools/settled_start.py). The command
+* bench computes, in its run's folder, the ideal network's node voltages (tools/network.py) at
+* the CLK fall where the logic's state was saved (state.txt, loaded by rtl/cosim with +state=),
+* and gives them here with the PD/ND that the retiming flip-flops hold at that fall.
+* Needs .param vref vdd ic_xn ic_a ic_inn ic_xp ic_b ic_inp ic_vout ic_pd ic_nd.
+* The bench's RST_N is held high from time 0 (the state is loaded, not reset): node rst_hold.
+VRSTH rsth_s 0 {vddd}
+RRSTH rsth_s rst_hold 50
+.ic v(xdut.xn)={ic_xn} v(xdut.xmfb.a)={ic_a} v(xdut.xmfb.inn)={ic_inn}
+.ic v(xdut.xp)={ic_xp} v(xdut.xmfb.b)={ic_b} v(xdut.xmfb.inp)={ic_inp}
+.ic v(vout)={ic_vout} v(xdut.vr)={4/3*vref}
+* drv, P side: master (map = not PD, mbp = PD), slave (sap = not PD, qp = PD), pre-driver, P
+.ic v(xdut.xdrv.map)={(1-ic_pd)*vdd} v(xdut.xdrv.mbp)={ic_pd*vdd} v(xdut.xdrv.sap)={(1-ic_pd)*vdd}
+.ic v(xdut.xdrv.qp)={ic_pd*vdd} v(xdut.xdrv.qap)={(1-ic_pd)*vdd} v(xdut.xdrv.qbp)={ic_pd*vdd}
+.ic v(xdut.xdrv.qcp)={(1-ic_pd)*vdd} v(xdut.p)={ic_pd*4/3*vref}
+* drv, N side
+.ic v(xdut.xdrv.man)={(1-ic_nd)*vdd} v(xdut.xdrv.mbn)={ic_nd*vdd} v(xdut.xdrv.san)={(1-ic_nd)*vdd}
+.ic v(xdut.xdrv.qn)={ic_nd*vdd} v(xdut.xdrv.qan)={(1-ic_nd)*vdd} v(xdut.xdrv.qbn)={ic_nd*vdd}
+.ic v(xdut.xdrv.qcn)={(1-ic_nd)*vdd} v(xdut.n)={ic_nd*4/3*vref}
