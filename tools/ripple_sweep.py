@@ -175,6 +175,9 @@ def main():
         sys.exit(1)
     out = Path(a.out_dir)
     t0 = time.time()
+    # the commit that makes the figures: taken before the run
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "tools", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     try:
         best, failed = sweep(list(range(lo, hi + 1)), a.workers, a.gbw * 1e6, a.a0_db, out,
                              lambda line: print(line, flush=True))
@@ -184,8 +187,6 @@ def main():
     missing = [c for c in range(lo, hi + 1) if c not in best and c not in failed]
     for c in missing:
         failed[c] = "no result"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "tools", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     cmd = "python3 tools/ripple_sweep.py " + " ".join(sys.argv[1:])
     made = f"commit {commit}" + (" with uncommitted changes in tools/ or rtl/" if dirty else "")
     rows = [f"# {c} " + " ".join(f"{best[c][r][0] * 1e3:.4f} {best[c][r][1]:.1f}" for r in range(len(RC)))
