@@ -7,9 +7,10 @@ that code for 13 us and the ideal network (tools/network.py, the corner's RC sca
 logic's registers at that moment go to state.txt (loaded by rtl/cosim) and the network's node
 voltages to the deck's .ic (tools/settled_start.py; nothing kept between runs). So neither step
 lands in the window opened at reset nor on another step's tail.
-Each run holds the first code 1 us, steps, and runs 8 us more. settle_us is the worse of the two
-(benches/step_post.py one_step: from the code's change until VOUT last leaves its final value +-
-5 mV, final the mean of the last 1 us; the move must be 150 mV +- 15 mV).
+Each run holds the first code 1 us, steps, and runs 12 us more: the filter's pair rings on for
+several us after the window, and the final value (the mean of the last 1 us) needs that long.
+settle_us is the worse of the two (benches/step_post.py one_step: from the code's change until
+VOUT last leaves its final value +- 5 mV; the move must be 150 mV +- 15 mV).
 Usage: python3 benches/step.py   (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
 """
 
@@ -30,7 +31,7 @@ VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 STEPS = (("up", 1536, 2560), ("down", 2560, 1536))
 START_SLOT = 623                # the CLK fall 13 us after the logic's reset: the window it opened is long shut
 T_STEP = 1e-6
-T_END = 9e-6
+T_END = 13e-6
 
 
 def deck(codea, codeb, header, netlist, params):
@@ -44,7 +45,7 @@ def deck(codea, codeb, header, netlist, params):
         raise MeasureError("benches/step.sp or benches/inc/logic.sp: the logic's model line is not where expected")
     body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
     body, n = re.subn(r"(?m)^\.param vdd=\S+ vddd=\S+ vref=\S+ codea=\S+ codeb=\S+ tstep=\S+\s*$", "", body)
-    body, m = re.subn(r"(?m)^tran 1n 9u$", f"tran 1n {T_END:.6g}", body)
+    body, m = re.subn(r"(?m)^tran 1n 13u$", f"tran 1n {T_END:.6g}", body)
     if n != 1 or m != 1:
         raise MeasureError("benches/step.sp: its default parameters or tran line are not where expected")
     return (f"* step, {codea} -> {codeb}\n{header}\n.param codea={codea} codeb={codeb} tstep={T_STEP:.6g}\n"

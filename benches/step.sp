@@ -2,8 +2,9 @@ meestep step: one 150 mV quarter-span step on the whole circuit, transistors wit
 * CODE codea -> codeb at tstep (every bit through 50 ohm with 100 ps edges), from codea's settled
 * state: the logic's registers saved 13 us after its reset with codea held (+state= in the logic's
 * model line) and an .ic of the filter's nodes, the drivers' flip-flops and VR at that moment
-* (benches/inc/settled.sp), RST_N high from time 0. benches/step.py runs it twice, 1536 -> 2560 and
-* 2560 -> 1536 (d_cosim runs one transient a process), and gives settle_us, the worse of the two:
+* (benches/inc/settled.sp), RST_N high from time 0; 1 us held, then 12 us after the step.
+* benches/step.py runs it twice, 1536 -> 2560 and 2560 -> 1536 (d_cosim runs one transient a
+* process), and gives settle_us, the worse of the two:
 * the time from the code's change until VOUT last leaves its final value +- 5 mV (final: the mean
 * of the last 1 us; before: the mean of the 1 us before the step).
 * signoff gives the models, the temperature, vdd and the corner's params (vddd, vref).
@@ -64,6 +65,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 1n 9u
+tran 1n 13u
 wrdata step.txt v(vout)
 .endc

@@ -105,7 +105,7 @@ class TestDecks(unittest.TestCase):
         text = step.deck(2560, 1536, "* header", "/x/cells.spice", self.PARAMS)
         self.assertIn(".param codea=2560 codeb=1536 tstep=1e-06", text)
         self.assertIn('+state=./state.txt', text)
-        self.assertIn("tran 1n 9e-06", text)
+        self.assertIn("tran 1n 1.3e-05", text)
 
 
 class TestOneStep(unittest.TestCase):

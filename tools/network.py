@@ -83,10 +83,11 @@ class Network:
     ron       the drivers' on-resistance (45 ohm, drv.sp at tt; not scaled with the RC)
     vref, vr  VREF and the drivers' supply (VR = 4/3 VREF unless given)
     delay     from the slot's CLK rise to P/N taking its PD/ND (T/2: the retiming on CLK fall)
+    speeds    the resistor divisors of FAST = 3, 2, 1 ({3: 2.5, 2: 2.0, 1: 1.5}: the cells)
     """
 
     def __init__(self, rc=1.0, r_scale=None, c_scale=None, gbw=12.8e6, a0_db=68.0, gbw_fast=1.0,
-                 ron=RON, vref=0.9, vr=None, delay=T_SLOT / 2, ideal=False):
+                 ron=RON, vref=0.9, vr=None, delay=T_SLOT / 2, ideal=False, speeds=None):
         if r_scale is None and c_scale is None:
             r_scale = c_scale = float(np.sqrt(rc))
         elif r_scale is None or c_scale is None:
@@ -103,12 +104,15 @@ class Network:
         self.vref = vref
         self.vr = 4 / 3 * vref if vr is None else vr
         self.delay = delay
+        self.speeds = dict(SPEED) if speeds is None else {0: 1.0, **speeds}
+        if sorted(self.speeds) != [0, 1, 2, 3] or min(self.speeds.values()) <= 0:
+            raise NetworkError(f"speeds {speeds}: give FAST 1, 2 and 3")
         self._cont = {f: self.continuous(f) for f in range(4)}
 
     # ---- the equations
     def continuous(self, fast=0):
         """(A, B) of dx/dt = A x + B u in FAST stage `fast`."""
-        k = self.r_scale / SPEED[fast]
+        k = self.r_scale / self.speeds[fast]
         g0, g1, g2, g3 = 1 / (self.ron + R0 * k), 1 / (R1 * k), 1 / (R2 * k), 1 / (R3 * k)
         c0, c1, c2 = C0 * self.c_scale, C1 * self.c_scale, C2 * self.c_scale
         wu = 2 * np.pi * self.gbw * self.gbw_fast[fast]

@@ -269,7 +269,7 @@ def parse_range(text):
     return list(range(a, b + 1, s))
 
 
-def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12, phases=1):
+def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12, phases=1, speeds=None):
     t0 = time.time()
     base = [(n3, n2, n1) for n3 in n3s for n2 in n2s for n1 in n1s]
     needed = sorted({(n3 + d, n2, n1) for n3, n2, n1 in base for d in (-4, 0, 4) if n3 + d >= 1})
@@ -277,10 +277,12 @@ def sweep(write, gbws, mults, n3s, n2s, n1s, keep=12, phases=1):
     trs = settled_traces(needed, phases)
     write(f"# sweep: {len(base)} schedules (N3 +- 4 each: {len(needed)} logic runs), GBW {gbws} MHz,")
     write(f"# the step at {phases} phase(s) of the MASH pattern (13 us after reset, then every 4 frames)")
+    if speeds:
+        write(f"# FAST stage resistor divisors (3, 2, 1): {speeds[3]}, {speeds[2]}, {speeds[1]} (the cells: 2.5, 2, 1.5)")
     write(f"# FAST multipliers {mults}, RC {RC}; figure: the worst of up/down over N3-4, N3, N3+4 and RC")
     results = []
     for g, m in itertools.product(gbws, mults):
-        nets = [nw.Network(rc=rc, gbw=g * 1e6, gbw_fast=m) for rc in RC]
+        nets = [nw.Network(rc=rc, gbw=g * 1e6, gbw_fast=m, speeds=speeds) for rc in RC]
         res = {}
         per = max(1, 300 // (2 * phases))
         for i in range(0, len(needed), per):
@@ -322,6 +324,7 @@ def main():
     ap.add_argument("--n1", default="0:24:3")
     ap.add_argument("--keep", type=int, default=15)
     ap.add_argument("--phases", type=int, default=1, help="step phases (every 4 frames) to take the worst of")
+    ap.add_argument("--speeds", help="resistor divisors of FAST = 3, 2, 1 (default 2.5,2,1.5: the cells)")
     a = ap.parse_args()
     lines = []
 
@@ -337,7 +340,8 @@ def main():
             write("")
         if a.what in ("sweep", "all"):
             sweep(write, [float(x) for x in a.gbw.split(",")], [float(x) for x in a.fast_mult.split(",")],
-                  parse_range(a.n3), parse_range(a.n2), parse_range(a.n1), a.keep, a.phases)
+                  parse_range(a.n3), parse_range(a.n2), parse_range(a.n1), a.keep, a.phases,
+                  dict(zip((3, 2, 1), (float(x) for x in a.speeds.split(",")))) if a.speeds else None)
     except (SweepError, nw.NetworkError) as error:
         print(f"settle_sweep error: {error}")
         sys.exit(1)
