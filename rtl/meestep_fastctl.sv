@@ -8,8 +8,8 @@
 module meestep_fastctl #(
     parameter int STEP = 32,
     parameter int N3   = 16,
-    parameter int N2   = 6,
-    parameter int N1   = 6
+    parameter int N2   = 1,
+    parameter int N1   = 20
 ) (
     input  wire        clk,
     input  wire        rst_n,

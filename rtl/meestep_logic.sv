@@ -14,9 +14,9 @@
 
 module meestep_logic #(
     parameter int STEP = 32,   // fast-settle: code step threshold, LSB (a step > STEP opens it)
-    parameter int N3   = 16,   // frames at FAST = 3
-    parameter int N2   = 6,    // frames at FAST = 2
-    parameter int N1   = 6     // frames at FAST = 1
+    parameter int N3   = 16,   // frames at FAST = 3; (16, 1, 20) settled best on the ideal network (F8)
+    parameter int N2   = 1,    // frames at FAST = 2
+    parameter int N1   = 20    // frames at FAST = 1
 ) (
     input  wire        clk,
     input  wire        rst_n,

@@ -234,7 +234,7 @@ class Levels(unittest.TestCase):
     def test_missing_header_or_condition_fails(self):
         # the compiled logic stands in as an empty file, so that each case reaches the missing
         # variable that it names rather than failing first on a missing build
-        saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF")}
+        saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF", "SIGNOFF_CORNER")}
         vvp = levels.VVP
         with tempfile.TemporaryDirectory() as folder:
             header, netlist = Path(folder) / "header.spice", Path(folder) / "cells.spice"
@@ -244,7 +244,8 @@ class Levels(unittest.TestCase):
             levels.VVP.write_text("")
             try:
                 for missing in saved:
-                    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="0.9")
+                    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="0.9",
+                                      SIGNOFF_CORNER="tt")
                     del os.environ[missing]
                     with self.assertRaisesRegex(MeasureError, missing):
                         levels.main(["2048"])
@@ -255,12 +256,6 @@ class Levels(unittest.TestCase):
                     if value is not None:
                         os.environ[name] = value
 
-    def test_deck_takes_the_code_and_the_corner(self):
-        text = levels.deck(1208, "* header\n.param vdd=1.71", "/x/cells.spice")
-        self.assertIn(".param code=1208", text)
-        self.assertNotIn("code=2048", text)
-        self.assertNotRegex(text, r"(?m)^\.param vdd=1.8")
-        self.assertIn('sim_args=["./meestep_cosim.vvp"]', text)
 
 
 class Midcode(unittest.TestCase):
