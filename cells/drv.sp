@@ -9,7 +9,7 @@
 * Budget: Ron up and down <= 1% of R0 = 84 ohm at every corner (the PMOS gate swings 0..VDDA
 * against a source at VR, so its overdrive is only VR - |Vtp|); P/N edge skew sigma <= 10 ps;
 * P and N matched: same devices, same clock route, same loads.
-* Load on each of P, N: 8.4 kohm (3.36 kohm in fast-settle) to the 412.6 pF pole, ~50 fF wire.
+* Load on each of P, N: 8.4 kohm (3.36 kohm in fast-settle) to the 412.6 pF pole.
 * Measured (benches/blocks/drv_char.sp, drv_skew_mc.sp; tt / slow / fast corners):
 *   Ron up 44 / 57 / 34 ohm, down 43 / 46 / 45 ohm (pole at 0.3 / 0.9 V through 8.4 kohm)
 *   CLK fall to P, N at VR/2: rise 375 / 475 / 310 ps, fall 416 / 522 / 352 ps; edges ~30-45 ps
@@ -99,22 +99,4 @@ XMPcn     qcn   qbn   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.
 XMNcn     qcn   qbn   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMPon     N     qcn   VR    VR    sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Ron up 44/57/34 ohm tt/slow/fast: VR - |Vtp| drive; own n-well at VR
 XMNon     N     qcn   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ Ron down 43/46/45 ohm tt/slow/fast
-* --- estimated wire loads
-Cw_ck    ck    VSSA 10f $ estimated wire load: runs to both flip-flops
-Cw_ckb   ckb   VSSA 10f $ estimated wire load: runs to both flip-flops
-Cw_clr   clr   VSSA 5f  $ estimated wire load
-Cw_map   map   VSSA 1f  $ estimated wire load
-Cw_mbp   mbp   VSSA 1f  $ estimated wire load
-Cw_sap   sap   VSSA 1f  $ estimated wire load
-Cw_qp    qp    VSSA 1f  $ estimated wire load
-Cw_qap   qap   VSSA 2f  $ estimated wire load
-Cw_qbp   qbp   VSSA 3f  $ estimated wire load
-Cw_qcp   qcp   VSSA 5f  $ estimated wire load: spans the output fingers
-Cw_man   man   VSSA 1f  $ estimated wire load
-Cw_mbn   mbn   VSSA 1f  $ estimated wire load
-Cw_san   san   VSSA 1f  $ estimated wire load
-Cw_qn    qn    VSSA 1f  $ estimated wire load
-Cw_qan   qan   VSSA 2f  $ estimated wire load
-Cw_qbn   qbn   VSSA 3f  $ estimated wire load
-Cw_qcn   qcn   VSSA 5f  $ estimated wire load: spans the output fingers
 .ends drv

@@ -1,0 +1,381 @@
+# core.tcl: meestep's drawn core, drv and rcpole, from the kit's own device generators.
+# Run by `make layout` (magic -dnull -noconsole -rcfile .../sky130A.magicrc layout/core.tcl);
+# writes build/layout/{drv,rcpole}.gds and .mag. Device sizes and nets are read from
+# cells/drv.sp and cells/rcpole.sp, so that a size changed there is drawn here on the next run;
+# what this file holds is where each device stands and where each wire runs.
+#
+# Floor plan (both cells): rows of single-finger devices, each in its own generated guard ring.
+# A row's far side is its supply rail (metal1 over the ring taps); a finger's supply side runs
+# straight to it. Every other terminal drops on metal2 at its own column into the channel
+# between a PMOS and an NMOS row, where each net has one metal3 track at a y written here.
+# PMOS columns stand at x = 3.6 s (s half-integer), NMOS at x = 3.6 s (s integer), so no two
+# drops of a channel share a column. x = 0 is the axis: the P half at s < 0, the N half its
+# mirror image at -s, and shared arrays (output fingers, R0 units, C0) common-centroid about it.
+
+set root [file normalize [file dirname [info script]]/..]
+set out  $root/build/layout
+file mkdir $out
+cd $out
+
+# ---------------------------------------------------------------- grid and rules (um)
+set PITCH 3.6     ;# device slot pitch in a row
+set GOFF  0.64    ;# gate column beside the finger (clears its strip and the facing row's)
+set TRK   0.8     ;# metal3 track pitch in a channel
+set M2W   0.2     ;# metal2 drop width
+
+# ---------------------------------------------------------------- helpers: units and boxes
+proc um {v} { return [expr {round($v * 200.0)}] }    ;# um to internal units (5 nm)
+proc bx {x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]]i [um [expr {min($y1,$y2)}]]i \
+        [um [expr {max($x1,$x2)}]]i [um [expr {max($y1,$y2)}]]i
+}
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# via1 and via2 as the kit's via1_draw and via2_draw paint them, centred on (x, y)
+proc via1 {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect m1   [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    rect m2   [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect m2   [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+    rect m3   [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
+}
+proc m2v {x y1 y2} { rect m2 [expr {$x-$::M2W/2}] $y1 [expr {$x+$::M2W/2}] $y2 }
+
+# ---------------------------------------------------------------- the cell files
+# Each X line of a subcircuit: name, terminals, model and its w, l, nf (w total, as ngspice).
+proc read_cell {file cell} {
+    set f [open $file]; set text [read $f]; close $f
+    set in 0; set devs [dict create]
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp {^X} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set pars [dict create nf 1 m 1]
+        set nodes {}
+        foreach w [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $w -> k v]} { dict set pars $k $v } else { lappend nodes $w }
+        }
+        dict set pars model [lindex $nodes end]
+        dict set pars nodes [lrange $nodes 0 end-1]
+        dict set devs [string range [lindex $words 0] 1 end] $pars
+    }
+    return $devs
+}
+
+# ---------------------------------------------------------------- generated devices
+# One generated cell per (model, finger w, l, far side); its strips and gate contact are read
+# back from the cell that the generator drew, not assumed.
+array set GEN {}
+proc gen {model wf l far} {
+    global GEN out
+    set key "$model/$wf/$l/$far"
+    if {[info exists GEN($key)]} { return $GEN($key) }
+    set pmos [string match *pfet* $model]
+    # gate contact on the channel side only; the ring's far side carries metal1 for the rail
+    if {$far eq "top"} { set p [list topc 0 botc 1 viagt 100 viagb 0] } \
+    else               { set p [list topc 1 botc 0 viagt 0 viagb 100] }
+    set c [magic::gencell_makecell sky130::$model w $wf l $l nf 1 m 1 guard 1 {*}$p]
+    set bb [cellname list property $c FIXED_BBOX]
+    # read the strips (diffusion contacts) and the gate contact from the cell as saved
+    load $c; save $c
+    set f [open $out/$c.mag]; set txt [read $f]; close $f
+    set sec ""; set strips {}; set pcy {}
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            if {$sec in {pdiffc ndiffc}} { lappend strips [list [expr {($x1+$x2)/400.0}] [expr {$y1/200.0-0.06}] [expr {$y2/200.0+0.06}]] }
+            if {$sec eq "polycont"} { lappend pcy [expr {($y1+$y2)/400.0}] }
+        }
+    }
+    set strips [lsort -real -index 0 $strips]
+    set GEN($key) [dict create cell $c bb [lmap v $bb {expr {$v/200.0}}] strips $strips gy [lindex $pcy 0] pmos $pmos]
+    return $GEN($key)
+}
+
+# ---------------------------------------------------------------- placement and drops
+# DROPS(channel) collects {x y1 y2 net} for the column check; TRKY(channel,net) is each track's y.
+array set DROPS {}
+array set XSPAN {}
+proc place {name gd x far yfar} {
+    # put the generated device gd so that its far ring line lies at yfar, centre at x
+    set bb [dict get $gd bb]
+    set oy [expr {$far eq "top" ? $yfar - [lindex $bb 3] : $yfar - [lindex $bb 1]}]
+    bx [expr {$x + [lindex $bb 0]}] [expr {$oy + [lindex $bb 1]}] [expr {$x + [lindex $bb 0]}] [expr {$oy + [lindex $bb 1]}]
+    getcell [dict get $gd cell]
+    identify $name
+    return $oy
+}
+
+proc drop {ch x y net} {
+    global TRKY DROPS XSPAN
+    if {![info exists TRKY($ch,$net)]} { error "net $net has no track in channel $ch" }
+    set ty $TRKY($ch,$net)
+    m2v $x [expr {min($y,$ty)}] [expr {max($y,$ty)}]
+    via2 $x $ty
+    lappend DROPS($ch) [list $x [expr {min($y,$ty)}] [expr {max($y,$ty)}] $net]
+    lappend XSPAN($ch,$net) $x
+}
+
+# A finger: device dict, strip nets left to right, gate net, gate column side (-1 left, +1 right).
+# Strips on the row's rail run to it on metal1; strips on a local net (jogs) are joined by jog;
+# all others drop into the channel.
+proc finger {name gd x far yfar ch rail lnet rnet gnet gside local} {
+    set oy [place $name $gd $x $far $yfar]
+    set strips [dict get $gd strips]
+    set ends {}
+    foreach s $strips net [list $lnet $rnet] {
+        lassign $s sx sy1 sy2
+        set sx [expr {$x + $sx}]; set y1 [expr {$oy + $sy1}]; set y2 [expr {$oy + $sy2}]
+        if {$net eq $rail} {
+            if {$far eq "top"} { rect m1 [expr {$sx-0.115}] [expr {$y2-0.1}] [expr {$sx+0.115}] $yfar } \
+            else               { rect m1 [expr {$sx-0.115}] $yfar [expr {$sx+0.115}] [expr {$y1+0.1}] }
+        } elseif {$net ni $local} {
+            set yc [expr {($y1+$y2)/2.0}]
+            via1 $sx $yc
+            drop $ch $sx $yc $net
+        }
+        lappend ends [list $sx $y1 $y2]
+    }
+    # gate: from the contact on metal1 to its column, then down to the channel
+    set gy [expr {$oy + [dict get $gd gy]}]
+    set gx [expr {$x + $gside * $::GOFF}]
+    if {$gnet eq $rail} {
+        # a dummy: gate, both strips and the rail on one piece of metal1
+        lassign [lindex $ends 0] lx; lassign [lindex $ends 1] rx
+        if {$far eq "top"} { set ye [lindex [lindex $ends 0] 1] } else { set ye [lindex [lindex $ends 0] 2] }
+        rect m1 [expr {$lx-0.115}] [expr {$gy-0.115}] [expr {$rx+0.115}] $ye
+    } else {
+        rect m1 [expr {min($x-0.145,$gx-0.13)}] [expr {$gy-0.115}] [expr {max($x+0.145,$gx+0.13)}] [expr {$gy+0.115}]
+        via1 $gx $gy
+        drop $ch $gx $gy $gnet
+    }
+    return $ends
+}
+
+# Series joint: metal1 from the right strip of one finger to the left strip of the next, at the
+# far end of both.
+proc jog {endsA endsB far} {
+    lassign [lindex $endsA 1] ax ay1 ay2
+    lassign [lindex $endsB 0] bx by1 by2
+    if {$far eq "top"} { set y2 [expr {min($ay2,$by2)}]; set y1 [expr {$y2-0.23}] } \
+    else               { set y1 [expr {max($ay1,$by1)}]; set y2 [expr {$y1+0.23}] }
+    rect m1 [expr {$ax-0.115}] $y1 [expr {$bx+0.115}] $y2
+}
+
+# After a channel's drops: each track from its first to its last column, then the column check
+# (two drops of different nets closer than 0.4 um must not overlap in y).
+proc tracks {ch} {
+    global TRKY DROPS XSPAN
+    foreach key [array names XSPAN $ch,*] {
+        set net [lindex [split $key ,] 1]
+        set xs [lsort -real $XSPAN($key)]
+        set y $TRKY($ch,$net)
+        rect m3 [expr {[lindex $xs 0]-0.19}] [expr {$y-0.17}] [expr {[lindex $xs end]+0.19}] [expr {$y+0.17}]
+    }
+    set d [lsort -real -index 0 $DROPS($ch)]
+    for {set i 0} {$i < [llength $d]} {incr i} {
+        lassign [lindex $d $i] xa a1 a2 na
+        for {set j [expr {$i+1}]} {$j < [llength $d]} {incr j} {
+            lassign [lindex $d $j] xb b1 b2 nb
+            if {$xb - $xa >= 0.4} break
+            if {$na ne $nb && $a1 < $b2 + 0.5 && $b1 < $a2 + 0.5} {
+                error "channel $ch: drops of $na at $xa and $nb at $xb collide"
+            }
+        }
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2 idx} {
+    bx $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $idx
+}
+
+# Rows: {slot device finger left-strip}; a device of nf fingers (or split for symmetry) stands
+# as that many entries, each finger w/n wide. DUMMY:model:w is a dummy finger, all on the rail.
+# Mirror: the N half is the P half's image (slot -s, name ...p -> ...n, strips swapped).
+proc mirror {entries} {
+    set out $entries
+    foreach e $entries {
+        lassign $e s name i left
+        if {$s >= 0} continue
+        regsub {p$} $name n name
+        lappend out [list [expr {-$s}] $name $i [expr {$left eq "d" ? "s" : "d"}]]
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# Draw one row. far: top or bottom (its rail side); yfar: the ring line there; rails: net of the
+# rail for each finger by slot range {smin smax net}; local: nets joined by jogs alone.
+proc row {devs entries far yfar ch rails local} {
+    global PITCH
+    set prev {}
+    foreach e $entries {
+        lassign $e s name i left
+        set x [expr {$s * $PITCH}]
+        set rail ""
+        foreach r $rails { lassign $r a b n; if {$s >= $a && $s <= $b} { set rail $n } }
+        if {[string match DUMMY:* $name]} {
+            lassign [split $name :] - model wf
+            set gd [gen $model $wf 0.15 $far]
+            set ln $rail; set rn $rail; set gn $rail; set iname "D[string map {. p - m} $s]$ch"
+        } else {
+            set d [dict get $devs $name]
+            lassign [dict get $d nodes] dn gn sn bn
+            if {$bn ne $rail} { error "$name: body $bn is not its row's rail $rail" }
+            set nfing [dict get $::NFING $name]
+            set gd [gen [dict get $d model] [expr {[dict get $d w] / double($nfing)}] [dict get $d l] $far]
+            if {$left eq "d"} { set ln $dn; set rn $sn } else { set ln $sn; set rn $dn }
+            set iname "${name}_$i"
+        }
+        set ends [finger $iname $gd $x $far $yfar $ch $rail $ln $rn $gn [expr {$s > 0 ? 1 : -1}] $local]
+        if {$prev ne ""} {
+            lassign $prev ps pends prn
+            if {abs($s - $ps - 1) < 1e-6 && $prn eq $ln && $ln in $local} { jog $pends $ends $far }
+        }
+        set prev [list $s $ends $rn]
+    }
+}
+
+# the number of fingers each device is drawn with, from the rows
+proc count_fingers {args} {
+    set n [dict create]
+    foreach entries $args { foreach e $entries {
+        set name [lindex $e 1]
+        if {![string match DUMMY:* $name]} { dict incr n $name }
+    } }
+    return $n
+}
+proc row_height {devs entries far} {
+    set h 0
+    foreach e $entries {
+        set name [lindex $e 1]
+        if {[string match DUMMY:* $name]} { lassign [split $name :] - model wf; set gd [gen $model $wf 0.15 $far] } \
+        else { set d [dict get $devs $name]; set gd [gen [dict get $d model] [expr {[dict get $d w] / double([dict get $::NFING $name])}] [dict get $d l] $far] }
+        set bb [dict get $gd bb]
+        set h [expr {max($h, [lindex $bb 3] - [lindex $bb 1])}]
+    }
+    return $h
+}
+proc set_tracks {ch ytop nets} {
+    set k 0
+    foreach group $nets { foreach net $group { set ::TRKY($ch,$net) [expr {$ytop - 0.4 - 0.8 * $k}] }; incr k }
+    return [expr {$ytop - 0.8 * $k}]
+}
+
+# ================================================================ drv
+set DRV [read_cell $root/cells/drv.sp drv]
+# P1: PMOS of the flip-flops (far side top, VDDA) and the shared clock buffer and clear, each of
+# those split in two mirrored fingers so that ck and ckb leave the axis equally to both sides
+set P1 [mirror {
+    {-14.5 MPi1p 0 s} {-13.5 MPi2p 0 s} {-12.5 MPm1p 0 s} {-11.5 MPm2p 0 s}
+    {-10.5 MPk1p 0 s} {-9.5 MPk2p 0 s}  {-8.5 MPs1p 0 s}  {-7.5 MPs2p 0 s}
+    {-6.5 MPq1p 0 s}  {-5.5 MPq2p 0 s}  {-4.5 MPl1p 0 s}  {-3.5 MPl2p 0 s}
+}]
+lappend P1 {-2.5 MPclk1 0 s} {-1.5 MPclk2 0 s} {-0.5 MPrst 0 s} {0.5 MPrst 1 d} {1.5 MPclk2 1 d} {2.5 MPclk1 1 d}
+set P1 [lsort -real -index 0 $P1]
+set N1 [mirror {
+    {-14 MNi1p 0 s} {-13 MNi2p 0 s} {-12 MNm1p 0 s} {-11 MNm2p 0 s}
+    {-10 MNk1p 0 s} {-9 MNk2p 0 s}  {-8 MNs1p 0 s}  {-7 MNs2p 0 s}
+    {-6 MNq1p 0 s}  {-5 MNq2p 0 s}  {-4 MNl1p 0 s}  {-3 MNl2p 0 s}
+}]
+lappend N1 {-2 MNclk1 0 s} {-1 MNclk2 0 s} {0 MNrst 0 s} {1 MNclk2 1 d} {2 MNclk1 1 d}
+set N1 [lsort -real -index 0 $N1]
+# N2 (far side top, VSSA): pre-driver NMOS, and the output NMOS common-centroid about the axis,
+# MNop at +-1, +-4, +-5 and MNon at +-2, +-3, +-6, dummies at 0 and +-7
+set N2 [mirror {{-11 MNap 0 s} {-10 MNbp 0 s} {-9 MNcp 0 s} {-8 MNcp 1 s}}]
+set io 0; set in 0
+foreach s {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} {
+    set left [expr {$s < 0 ? "d" : "s"}]
+    if {abs($s) in {0 7}} { lappend N2 [list $s DUMMY:sky130_fd_pr__nfet_01v8:3 0 s] } \
+    elseif {abs($s) in {1 4 5}} { lappend N2 [list $s MNop $io $left]; incr io } \
+    else { lappend N2 [list $s MNon $in $left]; incr in }
+}
+set N2 [lsort -real -index 0 $N2]
+# P2 (far side bottom): pre-driver PMOS on VDDA, and the 32 output fingers on VR in ABBA order
+# (MPop at i mod 4 = 0, 3), dummies at the ends
+set P2 [mirror {{-23.5 MPap 0 s} {-22.5 MPbp 0 s} {-21.5 MPbp 1 s} {-20.5 MPcp 0 s}
+                {-19.5 MPcp 1 s} {-18.5 MPcp 2 s} {-17.5 MPcp 3 s}}]
+lappend P2 {-16.5 DUMMY:sky130_fd_pr__pfet_01v8:10 0 s} {16.5 DUMMY:sky130_fd_pr__pfet_01v8:10 0 s}
+set io 0; set in 0
+for {set i 0} {$i < 32} {incr i} {
+    set s [expr {$i - 15.5}]
+    set left [expr {$s < 0 ? "d" : "s"}]
+    if {$i % 4 in {0 3}} { lappend P2 [list $s MPop $io $left]; incr io } \
+    else { lappend P2 [list $s MPon $in $left]; incr in }
+}
+set P2 [lsort -real -index 0 $P2]
+set NFING [count_fingers $P1 $N1 $N2 $P2]
+dict for {name d} $DRV {
+    if {![dict exists $NFING $name]} { error "drv: $name is not placed" }
+    set n [dict get $NFING $name]
+    if {$n % [dict get $d nf]} { error "drv: $name drawn with $n fingers, nf = [dict get $d nf]" }
+}
+set LOCAL [lsearch -all -inline -regexp [lsort -unique [concat {*}[dict values [dict map {k v} $DRV {dict get $v nodes}]]]] {^x}]
+
+# heights first (this generates every device cell), then the floor plan from the top down
+set hP1 [row_height $DRV $P1 top]; set hN1 [row_height $DRV $N1 bottom]
+set hN2 [row_height $DRV $N2 top]; set hP2 [row_height $DRV $P2 bottom]
+load drv
+set yP1 0.0
+set ch1 [expr {$yP1 - $hP1 - 1.0}]
+set ch1b [set_tracks 1 $ch1 {CLK RST_N clr ckb ck {PD ND} {map man} {mbp mbn} {sap san} {qp qn}}]
+set yN1 [expr {$ch1b - 1.0 - $hN1}]
+set yN2 [expr {$yN1 - 1.2}]
+set ch2 [expr {$yN2 - $hN2 - 1.0}]
+set ch2b [set_tracks 2 $ch2 {{qp qn} {qap qan} {qbp qbn} qcp qcn P N}]
+set yP2 [expr {$ch2b - 1.0 - $hP2}]
+
+row $DRV $P1 top    $yP1 1 {{-99 99 VDDA}} $LOCAL
+row $DRV $N1 bottom $yN1 1 {{-99 99 VSSA}} $LOCAL
+row $DRV $N2 top    $yN2 2 {{-99 99 VSSA}} $LOCAL
+row $DRV $P2 bottom $yP2 2 {{-99 -17 VDDA} {-17 17 VR} {17 99 VDDA}} $LOCAL
+
+# qp and qn from the flip-flops' channel to the pre-drivers', past the NMOS rows
+foreach {s net} {-15.5 qp 15.5 qn} {
+    set x [expr {$s * $PITCH}]
+    m2v $x $TRKY(2,$net) $TRKY(1,$net)
+    via2 $x $TRKY(1,$net); via2 $x $TRKY(2,$net)
+    lappend XSPAN(1,$net) $x; lappend XSPAN(2,$net) $x
+}
+tracks 1
+tracks 2
+
+# rails, wells, and the VDDA straps at both ends (metal2 from the top rail to the bottom one)
+set xe [expr {24.5 * $PITCH}]
+rect m1 -$xe [expr {$yP1-0.2}] $xe [expr {$yP1+0.4}]
+rect m1 [expr {-15 * $PITCH}] [expr {$yN2-0.2}] [expr {15 * $PITCH}] [expr {$yN1+0.2}]
+rect m1 -$xe [expr {$yP2-0.4}] [expr {-17 * $PITCH}] [expr {$yP2+0.2}]
+rect m1 [expr {17 * $PITCH}] [expr {$yP2-0.4}] $xe [expr {$yP2+0.2}]
+rect m1 [expr {-16.9 * $PITCH}] [expr {$yP2-0.4}] [expr {16.9 * $PITCH}] [expr {$yP2+0.2}]
+foreach x [list -$xe $xe] {
+    set x [expr {$x < 0 ? $x + 0.3 : $x - 0.3}]
+    m2v $x [expr {$yP2-0.1}] [expr {$yP1+0.1}]
+    via1 $x [expr {$yP1+0.1}]; via1 $x [expr {$yP2-0.1}]
+}
+rect nwell [expr {-14.5*$PITCH-1.06}] [expr {$yP1-$hP1-0.27}] [expr {14.5*$PITCH+1.06}] [expr {$yP1+0.27}]
+rect nwell [expr {-23.5*$PITCH-1.06}] [expr {$yP2-0.27}] [expr {-17.5*$PITCH+1.06}] [expr {$yP2+$hP2+0.27}]
+rect nwell [expr {16.5*$PITCH-1.06}] [expr {$yP2-0.27}] [expr {16.5*$PITCH+1.06}] [expr {$yP2+$hP2+0.27}]
+rect nwell [expr {-16.5*$PITCH-1.06}] [expr {$yP2-0.27}] [expr {16.5*$PITCH+1.06}] [expr {$yP2+$hP2+0.27}]
+rect nwell [expr {17.5*$PITCH-1.06}] [expr {$yP2-0.27}] [expr {23.5*$PITCH+1.06}] [expr {$yP2+$hP2+0.27}]
+
+# ports, in the schematic's order
+proc track_label {ch net idx} {
+    set xs [lsort -real $::XSPAN($ch,$net)]; set x [lindex $xs 0]; set y $::TRKY($ch,$net)
+    port_label $net m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}] $idx
+}
+port_label VDDA m1 -1 [expr {$yP1-0.1}] 1 [expr {$yP1+0.3}] 1
+port_label VSSA m1 -1 [expr {$yN2}] 1 [expr {$yN1}] 2
+port_label VR   m1 -1 [expr {$yP2-0.3}] 1 [expr {$yP2+0.1}] 3
+set i 4
+foreach net {CLK RST_N PD ND} { track_label 1 $net $i; incr i }
+foreach net {P N} { track_label 2 $net $i; incr i }
+save drv
+gds write drv.gds
+
+quit -noprompt
