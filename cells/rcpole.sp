@@ -70,9 +70,9 @@ XR0F0P12 r0f0p_12 r0f0p_13 VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XR0F0P13 r0f0p_13 s0p VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNS0P s0p f0 XP VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XPS0P s0p f0b XP VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer), top plates on XP
+* C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer); the shared middle plate (first top, second bottom) on XP
 XC0Pa XP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mf=113
-XC0Pb XP VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
+XC0Pb VSSA XP sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
 
 * ---- N side ----
 * R0: 7 units, P/N to X
@@ -110,19 +110,8 @@ XR0F0N12 r0f0n_12 r0f0n_13 VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XR0F0N13 r0f0n_13 s0n VSSA sky130_fd_pr__res_high_po w=5.73 l=19.9
 XNS0N s0n f0 XN VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XPS0N s0n f0b XN VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer), top plates on XN
+* C0: 113 stacked MIM pairs of 30 x 30 um (1.818 pF a layer); the shared middle plate (first top, second bottom) on XN
 XC0Na XN VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=113 mf=113
-XC0Nb XN VSSA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
+XC0Nb VSSA XN sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=113 mf=113
 
-* estimated wire loads
-Cw_xp XP VSSA 50f $ estimated wire load, the route to the MFB
-Cw_xn XN VSSA 50f $ estimated wire load
-Cw_p P VSSA 30f $ estimated wire load, driver to the resistor heads
-Cw_n N VSSA 30f $ estimated wire load
-Cw_f1 f1 VSSA 10f $ estimated wire load
-Cw_f1b f1b VSSA 10f $ estimated wire load
-Cw_f0 f0 VSSA 10f $ estimated wire load
-Cw_f0i f0i VSSA 5f $ estimated wire load
-Cw_f1i f1i VSSA 5f $ estimated wire load
-Cw_f0b f0b VSSA 10f $ estimated wire load
 .ends rcpole

@@ -19,7 +19,7 @@ cd $out
 
 # ---------------------------------------------------------------- grid and rules (um)
 set PITCH 3.6     ;# device slot pitch in a row
-set GOFF  0.64    ;# gate column beside the finger (clears its strip and the facing row's)
+set GOFF  0.42    ;# gate column beyond the finger's strip (clears it and the facing row's)
 set TRK   0.8     ;# metal3 track pitch in a channel
 set M2W   0.2     ;# metal2 drop width
 
@@ -143,7 +143,7 @@ proc finger {name gd x far yfar ch rail lnet rnet gnet gside local} {
     }
     # gate: from the contact on metal1 to its column, then down to the channel
     set gy [expr {$oy + [dict get $gd gy]}]
-    set gx [expr {$x + $gside * $::GOFF}]
+    set gx [expr {$x + $gside * ([lindex $strips 1 0] + $::GOFF)}]
     if {$gnet eq $rail} {
         # a dummy: gate, both strips and the rail on one piece of metal1
         lassign [lindex $ends 0] lx; lassign [lindex $ends 1] rx
@@ -204,7 +204,7 @@ proc mirror {entries} {
     foreach e $entries {
         lassign $e s name i left
         if {$s >= 0} continue
-        regsub {p$} $name n name
+        if {![regsub {p$} $name n name]} { regsub {P$} $name N name }
         lappend out [list [expr {-$s}] $name $i [expr {$left eq "d" ? "s" : "d"}]]
     }
     return [lsort -real -index 0 $out]
@@ -377,5 +377,232 @@ foreach net {CLK RST_N PD ND} { track_label 1 $net $i; incr i }
 foreach net {P N} { track_label 2 $net $i; incr i }
 save drv
 gds write drv.gds
+
+# ================================================================ rcpole
+# Bottom up: the transmission gates and the decoder (rows TN, TP around channel c2), channel c1,
+# one row of the 56 resistor units with their series jumpers above and below, channel c0, and
+# the two C0 arrays of stacked MIM pairs, common-centroid in columns.
+set RCP [read_cell $root/cells/rcpole.sp rcpole]
+set TP [mirror [concat \
+    [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 end] {list [expr {-3.5-$k}] PS0P $k d}] \
+    [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {list [expr {-15.5-$k}] PS1P $k d}]]]
+lappend TP {-2.5 Pi1 0 s} {-1.5 Po1 0 s} {-0.5 Pb1 0 s} {0.5 Pb0 0 d} {1.5 Po0 0 d} {2.5 Pi0 0 d}
+set TP [lsort -real -index 0 $TP]
+set TN [mirror [concat \
+    [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {list [expr {-4-$k}] NS0P $k d}] \
+    [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {list [expr {-16-$k}] NS1P $k d}]]]
+lappend TN {-3 Ni1 0 s} {-2 No1 0 s} {-1 Nb1 0 s} {1 Nb0 0 d} {2 No0 0 d} {3 Ni0 0 d}
+set TN [lsort -real -index 0 $TN]
+set NFING [count_fingers $TP $TN]
+
+# resistor units: slot (pitch RP) -> chain. R0 in the middle, ABBA; F1 and F0 in pairs (p, -p)
+# that hold one unit of each side, P at the signs below (centroids within 0.07 pitch)
+set RP 7.9
+set RUNITS {}
+for {set i 0} {$i < 14} {incr i} { lappend RUNITS [list [expr {$i-6.5}] [expr {$i % 4 in {0 3} ? "R0P" : "R0N"}]] }
+foreach p {7.5 8.5 9.5 10.5 11.5 12.5 13.5} sg {-1 -1 -1 1 -1 1 1} {
+    lappend RUNITS [list [expr {$sg*$p}] R0F1P] [list [expr {-$sg*$p}] R0F1N]
+}
+for {set k 0} {$k < 14} {incr k} {
+    set p [expr {14.5+$k}]; set sg [expr {$k % 4 in {0 3} ? 1 : -1}]
+    lappend RUNITS [list [expr {$sg*$p}] R0F0P] [list [expr {-$sg*$p}] R0F0N]
+}
+# each chain's units in the order the schematic strings them: P chains from the right, N chains
+# from the left, so that every chain ends on the side of its own half
+set CHAINS {R0P R0N R0F1P R0F1N R0F0P R0F0N}
+foreach ch $CHAINS {
+    set xs [lsort -real [lmap u $RUNITS {if {[lindex $u 1] eq $ch} {lindex $u 0} else continue}]]
+    if {[string index $ch end] eq "P"} { set xs [lreverse $xs] }
+    set CHX($ch) $xs
+    # its nets, from the schematic: unit k runs from node k to node k+1
+    set n 0; set nodes {}
+    while {[dict exists $RCP $ch$n]} { lappend nodes [lindex [dict get $RCP $ch$n nodes] 0]; incr n }
+    lappend nodes [lindex [dict get $RCP $ch[expr {$n-1}] nodes] 1]
+    if {$n != [llength $xs]} { error "rcpole: $ch has $n units in the schematic, [llength $xs] drawn" }
+    set CHN($ch) $nodes
+    set CHLEV($ch) [lsearch $CHAINS $ch]
+}
+# the unit as the generator draws it, with its heads read back
+set ru [dict get $RCP R0P0]
+set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w [dict get $ru w] l [dict get $ru l] guard 1 viagl 100 viagr 100 viagt 0 viagb 0]
+set rbb [lmap v [cellname list property $rcell FIXED_BBOX] {expr {$v/200.0}}]
+load $rcell; save $rcell
+set f [open $rcell.mag]; set txt [read $f]; close $f
+set sec ""; set heads {}
+foreach line [split $txt \n] {
+    if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+    if {$sec eq "xpolycontact" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+        lappend heads [expr {($y1+$y2)/400.0}]
+    }
+}
+set heads [lsort -real $heads]
+set HB [lindex $heads 0]; set HT [lindex $heads end]
+# the MIM units
+set ca [dict get $RCP C0Pa]; set cb [dict get $RCP C0Pb]
+set mim1 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [dict get $ca w] l [dict get $ca l]]
+set mim2 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w [dict get $cb w] l [dict get $cb l]]
+set bb1 [lmap v [cellname list property $mim1 FIXED_BBOX] {expr {$v/200.0}}]
+set bb2 [lmap v [cellname list property $mim2 FIXED_BBOX] {expr {$v/200.0}}]
+foreach c [list $mim1 $mim2] { load $c; save $c }
+
+set hTN [row_height $RCP $TN bottom]; set hTP [row_height $RCP $TP top]
+load rcpole
+set yTN 0.0
+set c2b [expr {$yTN + $hTN + 1.0}]
+set c2t [expr {$c2b + 0.8 * 11 + 0.2}]
+set_tracks c2 $c2t {{XP XN} {s1p s1n} {s0p s0n} f1b f0b f1 f0 f1i f0i FAST1 FAST0}
+set yTP [expr {$c2t + 1.0 + $hTP}]
+row $RCP $TN bottom $yTN c2 {{-99 99 VSSA}} {}
+row $RCP $TP top    $yTP c2 {{-99 99 VDDA}} {}
+set xt [expr {39.5 * $PITCH}]
+rect m1 -290 [expr {$yTN-0.4}] 290 [expr {$yTN+0.2}]
+rect m1 -$xt [expr {$yTP-0.2}] $xt [expr {$yTP+0.4}]
+rect nwell [expr {-38.5*$PITCH-1.06}] [expr {$yTP-$hTP-0.27}] [expr {38.5*$PITCH+1.06}] [expr {$yTP+0.27}]
+
+# channel c1, the resistor row, channel c0
+set c1b [expr {$yTP + 1.5}]
+set c1t [expr {$c1b + 0.8 * 2 + 0.2}]
+set_tracks c1 $c1t {{P N} {s0p s0n}}
+set yR [expr {$c1t + 1.0 + 17.7}]
+set c0b [expr {$yR + 17.7 + 1.0}]
+set c0t [expr {$c0b + 0.8 * 2 + 0.2}]
+set_tracks c0 $c0t {{XP XN} {s1p s1n}}
+proc level_y {side lev} {
+    # jumper level lev above (side 1) or below (side -1) the heads; level 0 is on the heads
+    global yR HT HB
+    if {$lev == 0} { return [expr {$side > 0 ? $yR + $HT : $yR + $HB}] }
+    return [expr {$yR + $side * (13.4 + 1.0 * ($lev - 1))}]
+}
+# a head's wire to its channel: metal1 to the track, via1 and via2 there
+proc rdrop {ch x y net} {
+    set ty $::TRKY($ch,$net)
+    rect m1 [expr {$x-0.2}] [expr {min($y,$ty)-0.2}] [expr {$x+0.2}] [expr {max($y,$ty)+0.2}]
+    via1 $x $ty; via2 $x $ty
+    lappend ::XSPAN($ch,$net) $x
+}
+foreach u $RUNITS {
+    lassign $u s ch
+    set x [expr {$s * $RP}]
+    bx [expr {$x + [lindex $rbb 0]}] [expr {$yR + [lindex $rbb 1]}] [expr {$x + [lindex $rbb 0]}] [expr {$yR + [lindex $rbb 1]}]
+    getcell $rcell
+    identify "${ch}_[string map {. p - m} $s]"
+    # its ring on the VSSA line through the row
+    via1 [expr {$x + [lindex $rbb 0]}] $yR; via1 [expr {$x + [lindex $rbb 2]}] $yR
+}
+set xr [expr {27.5 * $RP + 3.5}]
+rect m2 -$xr [expr {$yR-0.25}] $xr [expr {$yR+0.25}]
+foreach x [list [expr {-$xr+0.2}] [expr {$xr-0.2}]] { m2v $x $yTN $yR; via1 $x $yTN }
+# the chains: unit k enters at its bottom head when k is even; jumpers at the chain's own level
+foreach ch $CHAINS {
+    set xs $CHX($ch); set nodes $CHN($ch); set n [llength $xs]; set lev $CHLEV($ch)
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 1 : -1}]
+        set xa [lindex $xs $k]; set xb [lindex $xs [expr {$k+1}]]
+        set xa [expr {$xa * $RP}]; set xb [expr {$xb * $RP}]
+        set hy [expr {$side > 0 ? $yR + $HT : $yR + $HB}]
+        set ly [level_y $side $lev]
+        foreach x [list $xa $xb] {
+            rect m1 [expr {$x-0.25}] [expr {min($hy,$ly)-0.25}] [expr {$x+0.25}] [expr {max($hy,$ly)+0.25}]
+            rect via1 [expr {$x-0.2}] [expr {$ly-0.2}] [expr {$x+0.2}] [expr {$ly+0.2}]
+        }
+        rect m2 [expr {min($xa,$xb)-0.25}] [expr {$ly-0.25}] [expr {max($xa,$xb)+0.25}] [expr {$ly+0.25}]
+    }
+    # the ends: the first unit's bottom head, the last unit's head on the side it leaves by
+    set x0 [expr {[lindex $xs 0] * $RP}]
+    rdrop c1 $x0 [expr {$yR + $HB}] [lindex $nodes 0]
+    set xl [expr {[lindex $xs end] * $RP}]
+    if {$n % 2} { rdrop c0 $xl [expr {$yR + $HT}] [lindex $nodes end] } \
+    else        { rdrop c1 $xl [expr {$yR + $HB}] [lindex $nodes end] }
+}
+# XP, XN, s1 and s0 of each side down to the gates' channel, outside the rows
+foreach {x net ch} {-234 XP c0 234 XN c0 -236 s1p c0 236 s1n c0 -238 s0p c1 238 s0n c1} {
+    m2v $x $TRKY(c2,$net) $TRKY($ch,$net)
+    via2 $x $TRKY($ch,$net); via2 $x $TRKY(c2,$net)
+    lappend XSPAN($ch,$net) $x; lappend XSPAN(c2,$net) $x
+}
+
+# C0: 16 columns of 15 stacked pairs, P in columns c mod 4 = 0, 3 and N in the others; the top
+# row holds 14 dummies (plates on VSSA) and one active pair of each side, columns 7 and 6
+set PX 35.5; set PY 32.5
+set yB [expr {$c0t + 14.0}]
+set y0 [expr {$yB + 15.4}]
+# the second unit turned half round (its end contact to the left, clear of the first one's) and
+# its cap 0.22 um left of the first one's: it covers the first one's contact and keeps 1.34 um
+# from the first one's end contact
+set m2dx -2.295
+for {set c 0} {$c < 16} {incr c} {
+    set xc [expr {($c - 7.5) * $PX}]
+    set side [expr {$c % 4 in {0 3} ? "P" : "N"}]
+    for {set r 0} {$r < 15} {incr r} {
+        set yc [expr {$y0 + $r * $PY}]
+        bx [expr {$xc + [lindex $bb1 0]}] [expr {$yc + [lindex $bb1 1]}] [expr {$xc + [lindex $bb1 0]}] [expr {$yc + [lindex $bb1 1]}]
+        getcell $mim1; identify "C${side}a_${c}_$r"
+        set x2 [expr {$xc + $m2dx}]
+        bx [expr {$x2 - [lindex $bb2 2]}] [expr {$yc - [lindex $bb2 3]}] [expr {$x2 - [lindex $bb2 2]}] [expr {$yc - [lindex $bb2 3]}]
+        getcell $mim2 180; identify "C${side}b_${c}_$r"
+        set dummy [expr {$r == 14 && $c != 6 && $c != 7}]
+        if {$dummy} {
+            # the middle plate to the top plate through the second cap's end contact
+            rect m5 [expr {$x2-16.5}] [expr {$yc-5}] [expr {$x2-13}] [expr {$yc+5}]
+        } elseif {$r < 14 && !($r == 13 && $c != 6 && $c != 7)} {
+            rect m4 [expr {$xc-14}] [expr {$yc+14}] [expr {$xc+13}] [expr {$yc+$PY-14}]
+        }
+        if {$r < 14} { rect m5 [expr {$x2-13}] [expr {$yc+14}] [expr {$x2+12}] [expr {$yc+$PY-14}] }
+    }
+    # to the buses below the array: P on metal4, N through via4 on metal5
+    if {$side eq "P"} {
+        rect m4 [expr {$xc-14}] [expr {$yB-8}] [expr {$xc+13}] [expr {$yB+1}]
+    } else {
+        rect m4 [expr {$xc-14}] [expr {$yB-3.7}] [expr {$xc+13}] [expr {$yB+1}]
+        rect via4 [expr {$xc-2}] [expr {$yB-3.5}] [expr {$xc+2}] [expr {$yB-1.9}]
+        rect m5 [expr {$xc-2.2}] [expr {$yB-12}] [expr {$xc+2.2}] [expr {$yB-1.7}]
+    }
+    # to the VSSA bus above
+    set yt [expr {$y0 + 14 * $PY}]
+    rect m5 [expr {$xc+$m2dx-13}] [expr {$yt+14}] [expr {$xc+$m2dx+12}] [expr {$yt+19.4}]
+}
+set xa0 [expr {-7.5 * $PX - 20}]; set xa1 [expr {7.5 * $PX + 17}]
+set yt [expr {$y0 + 14 * $PY}]
+rect m4 $xa0 [expr {$yB-8}] $xa1 [expr {$yB-6}]
+rect m5 $xa0 [expr {$yB-12}] $xa1 [expr {$yB-10}]
+rect m5 $xa0 [expr {$yt+17.4}] $xa1 [expr {$yt+19.4}]
+# the bottom plates: one metal3 plane, tied to the top plates' bus and down to VSSA
+rect m3 $xa0 [expr {$yB+0.2}] $xa1 [expr {$yt+19.4}]
+rect via3 [expr {$xa0+0.5}] [expr {$yt+17.6}] [expr {$xa0+2.5}] [expr {$yt+19.2}]
+rect m4   [expr {$xa0+0.3}] [expr {$yt+17.4}] [expr {$xa0+2.7}] [expr {$yt+19.4}]
+rect via4 [expr {$xa0+0.5}] [expr {$yt+17.6}] [expr {$xa0+2.5}] [expr {$yt+19.2}]
+foreach x [list [expr {$xa0-3}] [expr {$xa1+3}]] {
+    rect m3 [expr {min($x,0) == $x ? $x-0.5 : $xa1}] [expr {$yB+0.2}] [expr {min($x,0) == $x ? $xa0 : $x+0.5}] [expr {$yB+2.2}]
+    via2 $x [expr {$yB+1.2}]
+    m2v $x $yTN [expr {$yB+1.2}]
+    via1 $x $yTN
+}
+# XP up to its bus on metal4, XN to its bus on metal5
+set yxp $TRKY(c0,XP)
+rect m4 -102 [expr {$yxp-0.5}] -98 [expr {$yB-7}]
+rect via3 -101.5 [expr {$yxp-0.2}] -98.5 [expr {$yxp+0.2}]
+rect m3 -102 [expr {$yxp-0.3}] -98 [expr {$yxp+0.3}]
+lappend XSPAN(c0,XP) -100
+rect m3 98 [expr {$yxp-0.3}] 102 [expr {$yxp+0.3}]
+rect via3 98.5 [expr {$yxp-0.2}] 101.5 [expr {$yxp+0.2}]
+rect m4 98 [expr {$yxp-1}] 102 [expr {$yxp+1}]
+rect via4 99 [expr {$yxp-0.8}] 101 [expr {$yxp+0.8}]
+rect m5 98 [expr {$yxp-1}] 102 [expr {$yB-11}]
+lappend XSPAN(c0,XN) 100
+# the rails' extent for the VSSA straps
+rect m1 [expr {$xa0-4}] [expr {$yTN-0.4}] [expr {$xa1+4}] [expr {$yTN+0.2}]
+
+foreach ch {c0 c1 c2} { if {[info exists DROPS($ch)]} { tracks $ch } else { set DROPS($ch) {}; tracks $ch } }
+proc track_label2 {ch net idx} {
+    set xs [lsort -real $::XSPAN($ch,$net)]; set x [lindex $xs end]; set y $::TRKY($ch,$net)
+    if {[string index $net end] in {P p}} { set x [lindex $xs end] } else { set x [lindex $xs 0] }
+    port_label $net m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}] $idx
+}
+track_label2 c1 P 1; track_label2 c1 N 2; track_label2 c0 XP 3; track_label2 c0 XN 4
+track_label2 c2 FAST1 5; track_label2 c2 FAST0 6
+port_label VDDA m1 -1 [expr {$yTP-0.1}] 1 [expr {$yTP+0.3}] 7
+port_label VSSA m1 -1 [expr {$yTN-0.3}] 1 [expr {$yTN+0.1}] 8
+save rcpole
+gds write rcpole.gds
 
 quit -noprompt
