@@ -33,3 +33,8 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD) spec
+
+# the drawn core (drv and rcpole) from the kit's device generators, into build/layout/
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl

@@ -15,6 +15,7 @@
 set root [file normalize [file dirname [info script]]/..]
 set out  $root/build/layout
 file mkdir $out
+foreach f [glob -nocomplain -directory $out *.mag *.gds] { file delete $f }
 cd $out
 
 # ---------------------------------------------------------------- grid and rules (um)
@@ -197,7 +198,7 @@ proc port_label {name layer x1 y1 x2 y2 idx} {
 }
 
 # Rows: {slot device finger left-strip}; a device of nf fingers (or split for symmetry) stands
-# as that many entries, each finger w/n wide. DUMMY:model:w is a dummy finger, all on the rail.
+# as that many entries, each finger w/n wide. DUMMY:dev is a dummy finger of dev's finger size, all on the rail.
 # Mirror: the N half is the P half's image (slot -s, name ...p -> ...n, strips swapped).
 proc mirror {entries} {
     set out $entries
@@ -221,8 +222,10 @@ proc row {devs entries far yfar ch rails local} {
         set rail ""
         foreach r $rails { lassign $r a b n; if {$s >= $a && $s <= $b} { set rail $n } }
         if {[string match DUMMY:* $name]} {
-            lassign [split $name :] - model wf
-            set gd [gen $model $wf 0.15 $far]
+            # a dummy finger as wide as a finger of the device it flanks, all on the rail
+            lassign [split $name :] - ref
+            set d [dict get $devs $ref]
+            set gd [gen [dict get $d model] [expr {[dict get $d w] / double([dict get $::NFING $ref])}] [dict get $d l] $far]
             set ln $rail; set rn $rail; set gn $rail; set iname "D[string map {. p - m} $s]$ch"
         } else {
             set d [dict get $devs $name]
@@ -255,8 +258,9 @@ proc row_height {devs entries far} {
     set h 0
     foreach e $entries {
         set name [lindex $e 1]
-        if {[string match DUMMY:* $name]} { lassign [split $name :] - model wf; set gd [gen $model $wf 0.15 $far] } \
-        else { set d [dict get $devs $name]; set gd [gen [dict get $d model] [expr {[dict get $d w] / double([dict get $::NFING $name])}] [dict get $d l] $far] }
+        if {[string match DUMMY:* $name]} { set name [lindex [split $name :] 1] }
+        set d [dict get $devs $name]
+        set gd [gen [dict get $d model] [expr {[dict get $d w] / double([dict get $::NFING $name])}] [dict get $d l] $far]
         set bb [dict get $gd bb]
         set h [expr {max($h, [lindex $bb 3] - [lindex $bb 1])}]
     }
@@ -292,7 +296,7 @@ set N2 [mirror {{-11 MNap 0 s} {-10 MNbp 0 s} {-9 MNcp 0 s} {-8 MNcp 1 s}}]
 set io 0; set in 0
 foreach s {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} {
     set left [expr {$s < 0 ? "d" : "s"}]
-    if {abs($s) in {0 7}} { lappend N2 [list $s DUMMY:sky130_fd_pr__nfet_01v8:3 0 s] } \
+    if {abs($s) in {0 7}} { lappend N2 [list $s DUMMY:MNop 0 s] } \
     elseif {abs($s) in {1 4 5}} { lappend N2 [list $s MNop $io $left]; incr io } \
     else { lappend N2 [list $s MNon $in $left]; incr in }
 }
@@ -301,7 +305,7 @@ set N2 [lsort -real -index 0 $N2]
 # (MPop at i mod 4 = 0, 3), dummies at the ends
 set P2 [mirror {{-23.5 MPap 0 s} {-22.5 MPbp 0 s} {-21.5 MPbp 1 s} {-20.5 MPcp 0 s}
                 {-19.5 MPcp 1 s} {-18.5 MPcp 2 s} {-17.5 MPcp 3 s}}]
-lappend P2 {-16.5 DUMMY:sky130_fd_pr__pfet_01v8:10 0 s} {16.5 DUMMY:sky130_fd_pr__pfet_01v8:10 0 s}
+lappend P2 {-16.5 DUMMY:MPop 0 s} {16.5 DUMMY:MPop 0 s}
 set io 0; set in 0
 for {set i 0} {$i < 32} {incr i} {
     set s [expr {$i - 15.5}]
@@ -311,11 +315,15 @@ for {set i 0} {$i < 32} {incr i} {
 }
 set P2 [lsort -real -index 0 $P2]
 set NFING [count_fingers $P1 $N1 $N2 $P2]
-dict for {name d} $DRV {
-    if {![dict exists $NFING $name]} { error "drv: $name is not placed" }
-    set n [dict get $NFING $name]
-    if {$n % [dict get $d nf]} { error "drv: $name drawn with $n fingers, nf = [dict get $d nf]" }
+proc check_fingers {cell devs} {
+    dict for {name d} $devs {
+        if {![string match *fet* [dict get $d model]]} continue
+        if {![dict exists $::NFING $name]} { error "$cell: $name is not placed" }
+        set n [dict get $::NFING $name]
+        if {$n % [dict get $d nf]} { error "$cell: $name drawn with $n fingers, nf = [dict get $d nf]" }
+    }
 }
+check_fingers drv $DRV
 set LOCAL [lsearch -all -inline -regexp [lsort -unique [concat {*}[dict values [dict map {k v} $DRV {dict get $v nodes}]]]] {^x}]
 
 # heights first (this generates every device cell), then the floor plan from the top down
@@ -394,6 +402,7 @@ set TN [mirror [concat \
 lappend TN {-3 Ni1 0 s} {-2 No1 0 s} {-1 Nb1 0 s} {1 Nb0 0 d} {2 No0 0 d} {3 Ni0 0 d}
 set TN [lsort -real -index 0 $TN]
 set NFING [count_fingers $TP $TN]
+check_fingers rcpole $RCP
 
 # resistor units: slot (pitch RP) -> chain. R0 in the middle, ABBA; F1 and F0 in pairs (p, -p)
 # that hold one unit of each side, P at the signs below (centroids within 0.07 pitch)
@@ -524,6 +533,11 @@ foreach {x net ch} {-234 XP c0 234 XN c0 -236 s1p c0 236 s1n c0 -238 s0p c1 238 
 # C0: 16 columns of 15 stacked pairs, P in columns c mod 4 = 0, 3 and N in the others; the top
 # row holds 14 dummies (plates on VSSA) and one active pair of each side, columns 7 and 6
 set PX 35.5; set PY 32.5
+foreach side {P N} {
+    foreach l {a b} {
+        if {[dict get $RCP C0$side$l m] != 113} { error "rcpole: C0$side$l m = [dict get $RCP C0$side$l m]; the array below holds 113 a side" }
+    }
+}
 set yB [expr {$c0t + 14.0}]
 set y0 [expr {$yB + 15.4}]
 # the second unit turned half round (its end contact to the left, clear of the first one's) and
