@@ -1,7 +1,8 @@
 # meestep: build, run and test.
 #   make run      the main job: the whole circuit at typical, printing VOUT at the held codes
 #   make test     the project's own tests (what .ci/run calls), after building the logic
-#   make signoff  the sign-off run of signoff/meestep.toml (minutes; CI runs it whole)
+#   make layout   the drawn core (drv, rcpole) from layout/core.tcl into build/layout/
+#   make signoff  the sign-off runs of signoff/meestep_core.toml and meestep.toml (CI runs them whole)
 #   make blocks   the block decks of benches/blocks/ at typical (the datasheet's block figures)
 #   make plots RUN=build/signoff/meestep LABEL="CI run of <commit>"
 #                 the datasheet's curves from a run's tables (installs matplotlib in build/venv)
@@ -37,7 +38,7 @@ sweep:
 settle-sweep:
 	python3 tools/settle_sweep.py all --gbw 8,12.8,16 --fast-mult 1,1.5,2 --n3 14:24:1 --n2 0:4:1 --n1 8:40:4 --phases 8
 
-run: rtl
+run: rtl layout
 	signoff sim signoff/meestep.toml levels --corner tt
 
 test: rtl test-python test-rtl
@@ -48,7 +49,8 @@ test-python:
 test-rtl:
 	sh tests/rtl/run $(BUILD)/rtl
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/meestep_core.toml
 	signoff run signoff/meestep.toml
 
 blocks:
@@ -67,3 +69,8 @@ plots: $(VENV)/bin/python
 
 clean:
 	rm -rf $(BUILD) spec
+
+# the drawn core (drv and rcpole) from the kit's device generators, into build/layout/
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl

@@ -79,22 +79,4 @@ XMPcn     qcn   qbn   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.
 XMNcn     qcn   qbn   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMPon     N     qcn   VR    VR    sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Ron up <= 1% of R0 at every corner though its drive is only VR - |Vtp|; own n-well at VR
 XMNon     N     qcn   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ Ron down <= 1% of R0, near the up side's so P and N edges match
-* --- estimated wire loads
-Cw_ck    ck    VSSA 10f $ estimated wire load: runs to both flip-flops
-Cw_ckb   ckb   VSSA 10f $ estimated wire load: runs to both flip-flops
-Cw_clr   clr   VSSA 5f  $ estimated wire load
-Cw_map   map   VSSA 1f  $ estimated wire load
-Cw_mbp   mbp   VSSA 1f  $ estimated wire load
-Cw_sap   sap   VSSA 1f  $ estimated wire load
-Cw_qp    qp    VSSA 1f  $ estimated wire load
-Cw_qap   qap   VSSA 2f  $ estimated wire load
-Cw_qbp   qbp   VSSA 3f  $ estimated wire load
-Cw_qcp   qcp   VSSA 5f  $ estimated wire load: spans the output fingers
-Cw_man   man   VSSA 1f  $ estimated wire load
-Cw_mbn   mbn   VSSA 1f  $ estimated wire load
-Cw_san   san   VSSA 1f  $ estimated wire load
-Cw_qn    qn    VSSA 1f  $ estimated wire load
-Cw_qan   qan   VSSA 2f  $ estimated wire load
-Cw_qbn   qbn   VSSA 3f  $ estimated wire load
-Cw_qcn   qcn   VSSA 5f  $ estimated wire load: spans the output fingers
 .ends drv
