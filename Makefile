@@ -28,7 +28,7 @@ TRACE := $(BUILD)/tools/logic_trace.vvp
 trace: $(TRACE)
 $(TRACE): tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -Wno-timescale -s logic_trace -o $@ tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
+	iverilog -g2012 -Wall -Wno-timescale -s logic_trace $$(python3 tools/rtl_params.py) -o $@ tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
 
 # every code's worst 2 us ripple window on the ideal-part network, five RC scales (minutes, 2 cores)
 sweep:

@@ -74,8 +74,33 @@ F8. The 150 mV step misses 4 us at the slow and fast corners (row settle; settle
     Attempt 1, N3 = 16 frames (step bench): settle_us 3.73 at tt, 4.99 at slow, 4.61 at fast.
     Attempt 2, N3 = 24 frames (step bench): 4.82 at tt, 4.72 at slow, 4.73 at fast: the longer
     window let the fast-mode ringing run on at tt. N3 is back at 16.
-    Next: the model, to sweep N3, the stages and their weights at the four RC extremes (as the
-    plan says) and to find the overshoot's source; the row stays in signoff/pending.
+    Attempt 3 (corners issue), the op-amp's bias raised while FAST is up (tail and sink units
+    x1.75 / x1.5 / x1.25 in FAST = 3 / 2 / 1) and the schedule (N3, N2, N1) = (14, 2, 21), the
+    ideal network's best at one step moment; step bench with each code settled before its step
+    (steps at 8 and 20 us, a development copy): 4.86 us at slow, 4.88 us at fast. Cause: each
+    switched unit stepped the op-amp's output current, and VOUT jumped 30 mV at every stage change
+    (tail units only: 12 mV; tail switches ramped over 150 ns: 5 mV and a 3.6 mV dip as the ramp
+    ended). The boost is taken out.
+    Attempt 4, no boost, (14, 2, 21): 4.85 us at slow (up; 3.27 down). The exit still kicked VOUT
+    by 5.6 mV: on a static bench (FAST0 falling, drivers held, slow) the MFB's R3 copy, switched
+    off within a few ns, cut its current into VOUT faster than the loop follows (4.5 mV of the
+    kick; rcpole's switches 0.6 mV). Fix kept: the MFB's switches turn off over a ~300 ns ramp
+    (weak pull-down of f, weak pull-up of fb; turn-on stays fast): the kick falls to 1.4 mV, and
+    the same bench gives 3.23 us at slow, 4.65 us at fast.
+    Then the ideal network (tools/network.py driven by the logic's own PD/ND, tools/settle_sweep.py;
+    it tracks the transistor step within 1 mV rms) showed the figure depends on where the step
+    lands in the code's MASH pattern: for (16, 6, 6), 2.3 to 6.8 us at tt over eight moments.
+    Cause: the shaped noise that the fast stages pass moves VOUT by up to 5 mV; the deviation is
+    frozen at each stage change and rings out through the Q = 1 pair. Worst over eight moments,
+    RC x0.747..x1.33 and N3 +- 4, with the circuit's op-amp (12.8 MHz): (16, 6, 6) 8.41 us,
+    (14, 2, 21) 5.21 us, (16, 1, 20) 4.84 us, (16, 1, 28) 4.83 us; the best of the whole sweep,
+    with the op-amp's GBW doubled while FAST is up, 4.25 us ((16, 1, 20), 16 MHz). The schedule is
+    now (16, 1, 20), and the step bench starts each step from its code's settled state (logic
+    state and network .ic) at one moment, 13 us after reset.
+    Out of reach with this exit: no schedule of the three stages meets 4 us at every moment on
+    the ideal network. It needs a different exit (finer stages, or the modulator's noise held
+    out of the fast window), which is a change of the architecture; the row stays in
+    signoff/pending with its best figure, and the out_of_reach record is asked of the lock's owner.
 
 F9. Three of thirty mid-code mismatch samples gave no figure: their static states had not settled
     to 0.05 mV between the last two 1 us windows after 8 us (0.052-0.062 mV; first whole sign-off
@@ -89,3 +114,23 @@ F10. The whole sign-off run lost its step and levels figures to time-outs.
     levels codes and steps running together (18 ngspice runs on 8 cores) the 17 us step took
     longer than that, and so had the levels command before its codes ran together.
     Fix: the levels and step entries allow 90 minutes (signoff/meestep.toml).
+
+Corners and the drawn core
+--------------------------
+
+F11. The stacked MIM pairs of C0 broke the kit's rules cap2m.8, cap2m.11 and m4.5ab.
+    Cause: the generator's first capacitor ends its bottom-plate contact on metal4, and the two
+    capacitors of a pair were drawn offset.
+    Fix: layout/core.tcl turns the second capacitor half round and places it 0.22 um left of the
+    first one; DRC is clean in the kit's KLayout deck and in Magic.
+
+F12. LVS failed on the second MIM layer of C0.
+    Cause: in a stacked pair the shared middle plate is the first capacitor's top and the second
+    one's bottom: the plate order is fixed by the stack, not by the netlist.
+    Fix: cells/rcpole.sp lists the second layer with its VSSA plate first (XC0Pb VSSA XP); the
+    kit's model of this MIM is a symmetric capacitor, so the simulation is unchanged.
+
+F13. The first core bench, seven copies of the core in one deck, had not finished after 13 minutes.
+    Cause: seven extracted rcpoles (452 MIM units each) in one matrix.
+    Fix: one copy of the core, run once a level with alterparam and reset: about 5 minutes a
+    corner.

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import filter_design as fd          # noqa: E402
 import measure                      # noqa: E402
+import rtl_params                   # noqa: E402
 import network as nw                # noqa: E402
 import network_spice as nsp         # noqa: E402
 import settle_sweep as ss           # noqa: E402
@@ -30,7 +31,7 @@ def static(pattern, nslots, fast=0):
 
 def build_trace_bench(folder, ni=1, **params):
     vvp = Path(folder) / "lt.vvp"
-    extra = [f"-Plogic_trace.{k}={v}" for k, v in params.items()]
+    extra = rtl_params.iverilog_flags(params)
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_trace", f"-Plogic_trace.NI={ni}",
                     *extra, "-o", str(vvp), str(ROOT / "tools" / "logic_trace.sv"),
                     *sorted(str(p) for p in (ROOT / "rtl").glob("meestep_*.sv"))], check=True)
@@ -181,6 +182,33 @@ class TestSettleMeasure(unittest.TestCase):
         self.assertAlmostEqual(both[0], 6e-6, delta=2e-8)
         still = ss.settle_time(t, (1.0 + 0.01 * (t > 9e-6))[None, :], 0, 10e-6, np.array([1.0]))
         self.assertTrue(np.isnan(still[0]))
+
+
+class TestRtlParams(unittest.TestCase):
+    def test_reads_the_declared_defaults(self):
+        with tempfile.TemporaryDirectory() as d:
+            rtl = Path(d) / "logic.sv"
+            rtl.write_text("module m #(\n    parameter int STEP = 32,   // a\n    parameter int N3   = 16,\n"
+                           "    parameter int N2   = 1,\n    parameter int N1   = 20\n) ();\nendmodule\n")
+            self.assertEqual(rtl_params.rtl_params(rtl), {"STEP": 32, "N3": 16, "N2": 1, "N1": 20})
+            rtl.write_text(rtl.read_text().replace("    parameter int N2   = 1,\n", ""))
+            with self.assertRaises(ValueError):
+                rtl_params.rtl_params(rtl)                                  # N2 missing
+
+    def test_flags_follow_the_product_unless_given(self):
+        product = rtl_params.rtl_params()
+        flags = rtl_params.iverilog_flags({"N3": product["N3"] + 4})
+        self.assertIn(f"-Plogic_trace.N3={product['N3'] + 4}", flags)
+        self.assertIn(f"-Plogic_trace.N1={product['N1']}", flags)
+
+    def test_a_trace_without_parameters_stops(self):
+        with tempfile.TemporaryDirectory() as d:
+            vvp = Path(d) / "bare.vvp"
+            subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_trace", "-o", str(vvp),
+                            str(ROOT / "tools" / "logic_trace.sv"),
+                            *sorted(str(p) for p in (ROOT / "rtl").glob("meestep_*.sv"))], check=True)
+            done = vvp_run(vvp, d, "+slots=10", "+out=a.txt", "+code=1536")
+            self.assertTrue(done.returncode != 0 or "FATAL" in done.stdout.upper())
 
 
 class TestLogicTrace(unittest.TestCase):

@@ -31,10 +31,10 @@
 
 module logic_trace #(
     parameter int NI    = 1,
-    parameter int STEP  = 32,
-    parameter int N3    = 16,
-    parameter int N2    = 6,
-    parameter int N1    = 6,
+    parameter int STEP  = -1,     // no defaults of its own: every build passes the product's
+    parameter int N3    = -1,     // (tools/rtl_params.py reads them from rtl/meestep_logic.sv) or
+    parameter int N2    = -1,     // a sweep's, so that the trace cannot drift from the RTL
+    parameter int N1    = -1,
     parameter int MAXEV = 8
 );
     localparam int NREG = 20;     // registers of meestep_logic and its submodules
@@ -265,6 +265,8 @@ module logic_trace #(
 
     initial begin
         int c, given;
+        if (STEP < 0 || N3 < 0 || N2 < 0 || N1 < 0)
+            $fatal(1, "logic_trace: STEP, N3, N2 and N1 must be given (-P logic_trace.NAME=VALUE)");
         if (!$value$plusargs("slots=%d", nslots) || nslots < 1) $fatal(1, "logic_trace: +slots=N is required");
         if (!$value$plusargs("out=%s", out_name)) $fatal(1, "logic_trace: +out=FILE is required");
         if ($value$plusargs("dump=%s", dump_name)) begin

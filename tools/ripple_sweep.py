@@ -32,6 +32,7 @@ import numpy as np                                                   # noqa: E40
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import network as nw                                                 # noqa: E402
+import rtl_params                                                    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RC = (0.747, 0.789, 1.0, 1.257, 1.33)
@@ -51,6 +52,7 @@ def compile_bench(work):
     vvp = work / f"logic_trace_{NI}.vvp"
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("meestep_*.sv"))
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_trace", f"-Plogic_trace.NI={NI}",
+           *rtl_params.iverilog_flags(),
            "-o", str(vvp), str(ROOT / "tools" / "logic_trace.sv"), *rtl]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode:

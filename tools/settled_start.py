@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 import network as nw
+import rtl_params
 from ripple_sweep import WorstWindow
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +37,11 @@ def compile_trace(folder):
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("meestep_*.sv"))
     if not rtl:
         raise StartError("no rtl/meestep_*.sv")
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_trace", "-o", str(vvp),
+    try:
+        flags = rtl_params.iverilog_flags()
+    except ValueError as error:
+        raise StartError(str(error)) from None
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_trace", *flags, "-o", str(vvp),
                            str(ROOT / "tools" / "logic_trace.sv"), *rtl], capture_output=True, text=True)
     if done.returncode:
         raise StartError(f"iverilog failed: {done.stderr.strip()[:300]}")
