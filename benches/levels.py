@@ -13,8 +13,10 @@ find that window; the logic's registers at that moment go to state.txt (loaded b
 the network's node voltages to the deck's .ic (tools/settled_start.py; nothing kept between runs).
 So the last 2 us hold the code's worst burst.
 
-For each code the last two 2 us windows' means must agree within 0.1 mV (else the hold was too
-short and no figure stands); then error_mv = |mean of the last 2 us - ideal|, ripple_mv =
+For each code the difference of the last two 2 us windows' means must agree within 0.1 mV with
+the ideal network's over the same two windows (tools/settled_start.py hold_means: near full scale
+the modulator's own pattern moves those means by more than 0.1 mV); else the hold was too short
+and no figure stands; then error_mv = |mean of the last 2 us - ideal|, ripple_mv =
 peak-to-peak over the last 2 us, power_mw = VDD x the mean VDDA current over the last 2 us, and
 vr_pp_mv = VR's peak-to-peak there. Each is printed once a code; signoff judges every value.
 The logic must have acted: PD must have toggled in the last 2 us unless the code holds it.
@@ -43,16 +45,16 @@ AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 
 
-def figures(table, code, vref, vdd):
+def figures(table, code, vref, vdd, net_delta=0.0):
     t, vout = table["time"], table["v(vout)"]
     end = t[-1]
     if end < 4 * WINDOW:
         raise MeasureError(f"code {code}: the run ends at {end:g} s, before two 2 us windows and a settling time")
     first = window_mean(t, vout, end - 2 * WINDOW, end - WINDOW)
     last = window_mean(t, vout, end - WINDOW, end)
-    if abs(last - first) > AGREE:
-        raise MeasureError(f"code {code}: the last two 2 us means differ by {abs(last - first) * 1e3:.3f} mV "
-                           f"(more than {AGREE * 1e3:g} mV): not settled")
+    if abs((last - first) - net_delta) > AGREE:
+        raise MeasureError(f"code {code}: the last two 2 us means differ by {(last - first) * 1e3:.3f} mV, the ideal "
+                           f"network's by {net_delta * 1e3:.3f} mV (more than {AGREE * 1e3:g} mV apart): not settled")
     if 0 < code < 4095 and window_pp(t, table["v(pd)"], end - WINDOW, end) < 0.5 * vdd:
         raise MeasureError(f"code {code}: PD never toggled in the last 2 us: the logic did not act")
     return {
@@ -97,10 +99,11 @@ def simulate(folder, code, header, netlist, rc, vref):
         (place / "start.txt").write_text(
             f"code {code}, RC x{rc}: worst 2 us window of the ideal network {pp * 1e3:.3f} mV from slot {where:.1f};"
             f" the run starts at the CLK fall in slot {k}\n")
+        first, last = settled_start.hold_means(place, code, rc, vref, k, HOLD)
         ngspice(deck(code, header, netlist, params), place, "levels")
     except (MeasureError, settled_start.StartError) as error:
         raise MeasureError(f"code {code}: {error}") from None
-    return read_table(place / "levels.txt", ["v(vout)", "v(xdut.vr)", "i(vdda)", "v(pd)"])
+    return read_table(place / "levels.txt", ["v(vout)", "v(xdut.vr)", "i(vdda)", "v(pd)"]), last - first
 
 
 def main(args):
@@ -122,9 +125,10 @@ def main(args):
     vref, vdd = condition("vref"), condition("vdd")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tables = dict(zip(codes, pool.map(lambda c: simulate(folder, c, header, netlist, rc, vref), codes)))
+        runs = dict(zip(codes, pool.map(lambda c: simulate(folder, c, header, netlist, rc, vref), codes)))
     for code in codes:
-        found = figures(tables[code], code, vref, vdd)
+        table, net_delta = runs[code]
+        found = figures(table, code, vref, vdd, net_delta)
         for name in ("error_mv", "ripple_mv", "power_mw", "vr_pp_mv"):
             print(f"{name} = {found[name]:.6g}")
         print(f"vout_c{code} = {found['vout_v']:.7g}")

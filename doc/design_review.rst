@@ -6,7 +6,9 @@ hunting one kind of failure, cases worked by hand; nothing simulated), and a sec
 plan and the specification added three cases (R2-1 to R2-3). Each finding below names its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. Where that
 test or part is not built yet, the row says so, and the part stands in ``signoff/pending``.
-DR11 is the project's own finding, made while sizing the filter for the first circuit.
+DR11 is the project's own finding, made while sizing the filter for the first circuit. R3-1 to
+R3-8 come from a review of the first circuit (its netlists, benches and docs, and the README's
+two commands run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +33,21 @@ DR11 is the project's own finding, made while sizing the filter for the first ci
      - A hard exit from the fast window is a cliff: N = 16 settles in 2.1 us at RC x1.257 but
        N = 20-24 in 5.9-7.8 us.
      - risks settle, model_agree
-     - Staged exit in the logic: FAST = 3 for N3 = 16 frames, 2 for 6, 1 for 6 (module
-       parameters). An ideal-op-amp analysis of the network (tools/filter_design.py) gives at most
-       2.85 us to within 5 mV for N3 = 12, 16 and 20 at RC x0.747, x1, x1.257 and x1.33; on
-       transistors the window leaves a 5-9 mV overshoot (doc/failures.rst, F8).
-     - step bench at the three corners. The N +- 4 runs on transistors at the RC extremes and
-       the model's sweep of N are not built (pending: crossings, model).
+     - Staged exit in the logic (module parameters): now FAST = 3 for N3 = 16 frames, 2 for 1,
+       1 for 20, the least worst schedule of the ideal network's sweep over step moments, RC
+       x0.747..x1.33 and N3 +- 4 (4.84 us worst; doc/failures.rst F8). No three-stage schedule
+       meets 4 us at every step moment: settle stays pending.
+     - step bench at the three corners (settled start); make settle-sweep (tools/settle_sweep.py,
+       N3 +- 4 at the five RC scales, eight step moments, ideal-part network); make crossings runs
+       the step bench with N3 +- 4 on transistors at the RC extremes (doc/crossings.txt).
    * - DR3
      - The locked corners are not the RC extremes: res_high_po's temperature coefficient gives
        RC x1.33 and x0.747 at the crossings against x1.257 and x0.789 at the corners.
      - blocks settle and ripple at the crossings
      - Filter and fast-settle sized for 0.747-1.33 (DR2's analysis covers both ends).
-     - The crossings' runs outside CI are not built (pending: crossings).
+     - make crossings (tools/crossings.toml: six crossing corners outside signoff/, each block's
+       shortest bench; table doc/crossings.txt); make sweep and make settle-sweep at x0.747 and
+       x1.33 on the ideal-part network.
    * - DR4
      - With slot order 2,3,1,4,0,5 the odd-k pulses were off-centre: a data-dependent 10.4 ns
        delay, THD -75 to -79 dB.
@@ -84,10 +89,11 @@ DR11 is the project's own finding, made while sizing the filter for the first ci
      - A stopped clock freezes a static driver state (VOUT 1.414 V or 0.386 V, outside the core
        rail's range); RST_N could not clear the retiming flip-flops.
      - product hazard, no row
-     - Asynchronous clear of both retiming flip-flops from RST_N (P = N = 0, VOUT = VREF), built.
-       The clock-loss clear comes with the corners.
-     - The clock-loss clear and its project bench (clock stopped in a k = 4 frame at 4095;
-       power-up without a clock) are not built (pending: clock_loss).
+     - Asynchronous clear of both retiming flip-flops from RST_N (P = N = 0, VOUT = VREF); and the
+       clock-loss clear, its own block cells/clkloss.sp between RST_N and drv's clear (two timers
+       emptied by CLK high and CLK low, about four periods), so drv as drawn is unchanged.
+     - clockloss bench of signoff/meestep.toml with the project's own rows (clock stopped at code
+       4095; power-up without a clock), at every corner.
    * - DR10
      - CI time was underestimated (about 900 us of whole-circuit transients); the levels holds
        were shorter than the filter's tail at slow.
@@ -108,18 +114,20 @@ DR11 is the project's own finding, made while sizing the filter for the first ci
      - The transistor ripple run measures 2 us that rarely hold the worst burst: bursts return
        every 64-256 us, so a circuit whose worst window is 3.5 mV can read 0.9-1.8 mV.
      - risks ripple (a false pass)
-     - Start each held code's transistor run from the model's logic state saved a few us before
-       that code's worst window, so the measured 2 us hold the burst.
-     - Not built: it needs the model (pending: ripple_worst_window).
+     - The ideal-part network driven by the logic's own sequence sweeps every code for 300 us at
+       five RC scales (make sweep, doc/ripple_sweep.txt); the levels bench holds 0, 2048, 4095 and
+       the corner's three worst codes of that table, each started from the logic state (loaded
+       by the d_cosim wrapper) and the network's node voltages a few us before its worst window.
+     - levels bench at every corner (row ripple); make sweep.
    * - R2-2
      - A clock-loss clear resets both retiming flip-flops about 83 ns after the mid-code bench
        stops the clock, so both "states" read 0.9 V and their mean looks right.
      - risks midcode (a false pass)
      - The midcode bench's measurement refuses states that do not differ by 2 G VR = 1.03 V
-       +- 30 mV. The bench loads each state with three clock cycles and then stops the clock;
-       drv has no clock-loss clear yet, so the states hold. With the clear, the bench must keep
-       CLK edges coming until the end (a rule in signoff/pending, clock_loss).
-     - midcode bench; tests/test_measure.py (swapped and cleared states give no figure).
+       +- 30 mV, and the bench keeps CLK edges coming until the end of each state, now that the
+       clock-loss clear is built.
+     - midcode bench (row midcode, 30 samples); its post script's tests (swapped and cleared
+       states, a stopped clock give no figure).
    * - R2-3
      - CODE has no timing contract: 2047 -> 2048 with bit skew across the sampling edge can be
        latched as 4095 for a frame, raising FAST and a 25 mV glitch.
@@ -128,3 +136,57 @@ DR11 is the project's own finding, made while sizing the filter for the first ci
        two successive samples agree.
      - The RTL test (tests/rtl) skews the bits across sampling edges. The logic bench proper is
        not built (pending: logic_bench).
+   * - R3-1
+     - The step bench distorts its figure: the up step lands while the window opened at reset is
+       still on, and at fast the down step starts on the up step's tail.
+     - risks settle (a wrong figure either way)
+     - Each step starts from its code's settled state (logic registers loaded by the d_cosim
+       wrapper, the ideal network's node voltages as .ic), up and down as two runs.
+     - step bench (benches/step.py); tests/test_settled_start.py.
+   * - R3-2
+     - The overshoot after the fast window: the op-amp's loop gain falls in the fast stages, the
+       modulator's transient adds to it, and the figure depends on the step's moment.
+     - blocks settle
+     - Tried: more op-amp bias while FAST is up (its switched units kicked VOUT at every stage
+       change; taken out); kept: the MFB's switches turn off over a slow ramp (exit kick 4.5 to
+       1.4 mV) and the schedule (16, 1, 20). Out of reach with a three-stage exit (F8).
+     - step bench; make settle-sweep; signoff/pending (settle).
+   * - R3-3
+     - signoff/pending missed three unmet figures: CI's wall time against the 30-minute aim, the
+       refbuf's 8.1 MHz loop against 10 MHz, the op-amp's 68.3 dB against 70 dB.
+     - hides unmet budgets
+     - Rows ci_wall_time, budget_refbuf_loop and budget_opamp_a0 in signoff/pending.
+     - signoff/pending, printed by CI.
+   * - R3-4
+     - The test of a missing SIGNOFF_HEADER passed because the compiled logic was missing, and
+       no test failed when the runner ignored ngspice's exit status.
+     - a test that tests nothing
+     - The test stands in an empty compiled logic and checks that each missing variable is named;
+       a stand-in ngspice that exits 1 with a clean log must fail the runner.
+     - tests/test_measure.py.
+   * - R3-5
+     - The MIM capacitors took mult, which their model ignores: C0, C1 and C2 were sampled with
+       the mismatch of one 30 x 30 um unit.
+     - risks midcode (optimistic mismatch)
+     - Every MIM array takes mf (its count), the kit's mismatch parameter.
+     - midcode bench (30 samples).
+   * - R3-6
+     - Cells opened with 10-25 line headers of ports and measured figures, which went stale.
+     - documentation drift
+     - One line a cell; ports in the datasheet's block table; figures in the datasheet, each
+       naming its run.
+     - doc/datasheet.rst.
+   * - R3-7
+     - benches/blocks/ held 666 lines of development decks that no target ran, quoted by the
+       datasheet.
+     - figures without a run
+     - The six that feed a figure run by make blocks (benches/blocks/run.py); the rest dropped.
+     - make blocks.
+   * - R3-8
+     - Stale comments (the lowercase path rule, the Makefile setting SIGNOFF_*); CI did not check
+       the Icarus shim or the kit, installed rsync unused; doc/plots.py's matplotlib was
+       installed by nothing.
+     - a check that cannot run
+     - Comments mended; .ci/run checks ivlng.so/.vpi, the kit's files and magic, no rsync;
+       make plots installs matplotlib in a venv under build/.
+     - .ci/run; make plots.

@@ -220,6 +220,15 @@ class Levels(unittest.TestCase):
         with self.assertRaises(MeasureError):
             levels.figures(self.table(0.9, drift=0.5e-3), 2048, 0.9, 1.8)
 
+    def test_the_drift_is_judged_against_the_networks(self):
+        # a 0.5 mV ramp over 8 us moves the last two 2 us means by 0.125 mV
+        moved = self.table(0.9, drift=0.5e-3)
+        self.assertIn("error_mv", levels.figures(moved, 2048, 0.9, 1.8, net_delta=0.125e-3))
+        with self.assertRaises(MeasureError):
+            levels.figures(moved, 2048, 0.9, 1.8, net_delta=-0.125e-3)      # the other way: 0.25 mV apart
+        with self.assertRaises(MeasureError):
+            levels.figures(self.table(0.9), 2048, 0.9, 1.8, net_delta=0.15e-3)
+
     def test_short_run_gives_no_figure(self):
         with self.assertRaises(MeasureError):
             levels.figures(self.table(0.9, t_end=6e-6), 2048, 0.9, 1.8)

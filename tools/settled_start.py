@@ -121,6 +121,25 @@ def burst_start(folder, code, rc, vref, hold):
     return k, pp, where
 
 
+def hold_means(folder, code, rc, vref, k, hold):
+    """The ideal network's means of VOUT over the last two 2 us windows of a levels run that starts
+    at the CLK fall in slot k and lasts `hold` (bench time tau is network time (k + 1) T + tau):
+    near full scale the modulator's pattern moves these means by more than the settling check's
+    0.1 mV, and the check compares the transistors' difference with this one."""
+    vvp = compile_trace(folder)
+    nslots = k + 3 + int(np.ceil(hold / nw.T_SLOT))
+    trace = run_trace(vvp, folder, code, nslots)
+    net = network(rc, vref)
+    v, _, _ = nw.simulate([net], trace[:, None], net.start(nw.settled_state(net, code))[None, None, :])
+    t = nw.sample_times(nslots)
+    end = (k + 1) * nw.T_SLOT + hold
+    first = v[0, 0][(t >= end - 2 * WINDOW) & (t < end - WINDOW)]
+    last = v[0, 0][(t >= end - WINDOW) & (t < end)]
+    if len(first) < 10 or len(last) < 10:
+        raise StartError(f"code {code}: the network's run does not cover the last two windows")
+    return float(first.mean()), float(last.mean())
+
+
 def corner_rc(corner):
     if corner not in CORNER_RC:
         raise StartError(f"corner {corner!r}: no RC scale (known: {', '.join(CORNER_RC)})")
