@@ -4,16 +4,16 @@
 * stage decode: local buffers on VDDA; each bit drives about 4 pF of switch gates
 XNi1 f1i FAST1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter, a small load on the logic
 XPi1 f1i FAST1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo1 f1 f1i VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 1 off: a ~300 ns ramp of f1 (on stays fast), so that a branch's current into VOUT fades slower than the loop follows (F8)
-XPo1 f1 f1i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ bit 1 on: 1.5 pF of NMOS gates (f) and, through XNb1, 3.4 pF of PMOS gates (fb) in a few ns
+XNo1 f1 f1i VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ bit 1: drives 1.5 pF of NMOS gates (f) and 3.4 pF of PMOS gates (fb), each in a few ns
+XPo1 f1 f1i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XNb1 f1b f1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XPb1 f1b f1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=8 ad=0.9744 as=0.9744 pd=6.94 ps=6.94 $ and of f1b; an abrupt turn-off kicked VOUT 4.5 mV, this one 1.4 mV (slow)
+XPb1 f1b f1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XNi0 f0i FAST0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter, a small load on the logic
 XPi0 f0i FAST0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo0 f0 f0i VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 off: the same slow ramp, for half the gate load
+XNo0 f0 f0i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bit 0: drives half the gate load of bit 1
 XPo0 f0 f0i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XNb0 f0b f0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb0 f0b f0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=4.04 ps=4.04
+XPb0 f0b f0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- inverting side ----
 * R1: 7 units, XN to A; fast copies R1 (bit 1) and 2 R1 (bit 0)

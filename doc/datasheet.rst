@@ -2,9 +2,11 @@ meestep datasheet
 =================
 
 meestep is a 12-bit voltage-identification DAC for SKY130 that sets the regulator setpoint of an
-accelerator's core rail. This sheet describes the first circuit: every analog block on first-cut
-transistors (schematics with junction areas and estimated wire loads), the logic in
-SystemVerilog, simulated together in ngspice. Nothing is drawn yet.
+accelerator's core rail. This sheet describes the circuit after its corners: every analog block on
+transistors (schematics with junction areas and estimated wire loads), the core (drv and rcpole)
+drawn in Magic and simulated from its extraction, the logic in SystemVerilog, all simulated
+together in ngspice. Each figure names its run and its view: schematic, extracted layout, or the
+ideal-part network (tools/network.py, driven by the logic's own sequence).
 
 Transfer
 --------
@@ -99,24 +101,26 @@ Blocks
 
    * - block
      - file
-     - what it is, and its first-cut figures (development decks in benches/blocks/, tt unless
-       noted; schematic)
+     - what it is, and its figures (make blocks at commit f9952bb: the decks of benches/blocks/,
+       schematic, tt; the refbuf's loop from the loop bench)
    * - bias
      - cells/bias.sp
-     - beta multiplier, res_high_po, start-up that turns off; 38.5 uA; IB_OA 19.1 uA
-       (14.7 slow, 28.0 fast), IB_RB 9.6 uA
+     - beta multiplier, res_high_po, start-up that turns off; 38.5 uA from VDDA; IB_OA 19.0 uA
+       and IB_RB 9.5 uA with the pin at 0.9 V (98.8% of their value at 0.6 V)
    * - refbuf
      - cells/refbuf.sp
      - NMOS-pair error amplifier, PMOS pass, 80 uA sink, divider of four 10 kOhm units, 1.07 nF
-       MOS decoupling; 160 uA; loop 8.1 MHz at 0 uA, 11.1 MHz at 120 uA
+       MOS decoupling; 160 uA; loop 7.9 MHz at 0 uA, 11.0 MHz at 120 uA (loop bench, tt,
+       ugf_refbuf_mhz)
    * - drv
      - cells/drv.sp
      - clock buffer, two static master-slave flip-flops (CLK fall, clear), inverters on VR;
-       Ron 44/43 ohm up/down (57/46 slow, 34/45 fast); P/N skew sigma 2.0/2.7 ps
+       Ron 43.9/42.9 ohm up/down; P/N skew sigma 1.9/2.3 ps rise/fall (40 mismatch samples);
+       drawn (see the drawn core below)
    * - rcpole
      - cells/rcpole.sp
-     - R0 = 7 units of 1.2 kOhm (8.4 kOhm), C0 = 410.9 pF a side; fast copies R0 and 2 R0
-       through low-Vt gates
+     - R0 = 7 units of 1.2 kOhm (8.4 kOhm), C0 = 410.9 pF a side as drawn (430.9 pF extracted);
+       fast copies R0 and 2 R0 through low-Vt gates; drawn
    * - mfb
      - cells/mfb.sp
      - balanced MFB: R1 = 7, R2 = 3, R3 = 6 units, C1 = 505.4 pF, C2 = 69.1 pF; real pole
@@ -124,33 +128,141 @@ Blocks
    * - opamp
      - cells/opamp.sp
      - two-stage Miller, low-Vt NMOS pair 4140 um2 a side; 454 uA; GBW 12.8 MHz; A0 75.8 dB
-       into 10 pF (68.3 dB with the network's DC load); offset sigma 0.14 mV (40 samples);
-       en 4.8 nV/rtHz, flicker corner 1.5 kHz
+       into 10 pF (68.3 dB with the network's DC load: under the plan's 70 dB, pending);
+       offset sigma 0.135 mV (40 samples); en 4.8 nV/rtHz, flicker corner 1.46 kHz
+   * - clkloss
+     - cells/clkloss.sp
+     - two timers (CLK high, CLK low) and a NAND with RST_N into drv's clear: clears after about
+       four missing periods (65-124 ns over the crossings, clockloss bench)
 
 Fast-settle
 -----------
 
 A change of the accepted code by more than 32 codes raises FAST to 3 for 16 frames, then 2 for
-6 and 1 for 6 (3.5 us in all); a new step restarts it. Each bit switches copies of every filter
+1 and 1 for 20 (4.6 us in all); a new step restarts it. Each bit switches copies of every filter
 resistor in parallel: bit 1 a copy of R, bit 0 a copy of 2 R, so the bandwidth is x2.5, x2, x1.5
-and x1 for FAST = 3, 2, 1, 0 and the DC gain is a ratio of unit counts in every stage (with the
-op-amp as built, VOUT at +-0.35 V differential input differed by at most 0.15 mV across the
-stages; development run, tt).
+and x1 for FAST = 3, 2, 1, 0 and the DC gain is a ratio of unit counts in every stage. Each stage
+change kicks VOUT for about 50 ns as a switched branch's current into VOUT stops (4.5 mV at the
+exit, static bench, slow corner, development run); slower switch edges were tried and made the
+step worse (doc/failures.rst, F8).
+
+The schedule (16, 1, 20) is the least worst of the ideal network's sweep (make settle-sweep):
+worst 4.84 us over eight step moments, RC x0.747 to x1.33 and N3 +- 4, against 8.41 us for the
+first circuit's (16, 6, 6). The 150 mV step does not meet 4 us at every moment: the shaped noise
+that the fast stages pass is frozen at each stage change and rings out through the Q = 1 pair
+(doc/failures.rst, F8). The settle row stays in signoff/pending.
 
 Latency: CODE passes two synchroniser flip-flops and the two-sample agreement, waits for the
 frame start, and the MASH delays X by two frames; the output starts to move about 0.5-0.75 us
 after a code change (step bench, tt).
 
+Ripple: the worst 2 us window
+-----------------------------
+
+Every code held 300 us on the ideal-part network at five RC scales (make sweep; the table
+doc/ripple_sweep.txt, generated from commit 48b18eb; one-pole op-amp of 12.8 MHz, 68 dB). No code
+exceeds the 3 mV row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RC scale
+     - worst window
+     - median
+     - worst codes
+   * - x0.747 (crossing)
+     - 2.52 mV
+     - 1.41 mV
+     - 2882, 1214
+   * - x0.789 (fast)
+     - 2.14 mV
+     - 1.20 mV
+     - 2882, 1214
+   * - x1 (tt)
+     - 1.05 mV
+     - 0.60 mV
+     - 2882, 1214
+   * - x1.257 (slow)
+     - 0.54 mV
+     - 0.30 mV
+     - 1713, 2383
+   * - x1.33 (crossing)
+     - 0.45 mV
+     - 0.26 mV
+     - 1713, 2383
+
+The levels bench holds 0, 2048, 4095 and each corner's three worst codes of that table on
+transistors, each run started from the logic state and the network's node voltages a few us
+before the code's worst window, so the 2 us it measures hold the burst.
+
+Clock loss
+----------
+
+cells/clkloss.sp sits between RST_N and drv's clear: two timers, one emptied while CLK is high and
+one while it is low, each tripping after about four periods. A clock stopped high or low clears
+both retiming flip-flops (P = N = 0, VOUT goes to VREF, the drivers draw no static current); a
+power-up without a clock ends cleared. Its bench (clockloss) and the project's rows are in
+signoff/meestep.toml.
+
+The drawn core
+--------------
+
+drv and rcpole are drawn by layout/core.tcl (make layout) from the kit's device generators: the P
+and N halves mirrored about one axis, the output inverters' fingers in ABBA order with dummies,
+the clock buffer split into mirrored pairs so that ck and ckb reach both flip-flops equally, R0
+units interdigitated, the C0 arrays common-centroid by column. DRC (the kit's KLayout deck and
+Magic) and LVS (netgen) are signoff's, in signoff/meestep_core.toml; the whole-circuit benches
+simulate the extracted core. Figures of the core bench on the extracted layout (signoff sim
+signoff/meestep_core.toml core, commit a699f03; tt / slow / fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - core.error_mv (row core, <= 5 mV)
+     - 1.34
+     - 1.40
+     - 1.46
+   * - Ron up, P and N (ohm)
+     - 43.8
+     - 56.4
+     - 33.5
+   * - Ron down, P and N (ohm)
+     - 42.8
+     - 45.7
+     - 45.1
+   * - CLK fall to P, rise / fall (ps)
+     - 670 / 745
+     - 874 / 958
+     - 543 / 620
+   * - R0 (ohm)
+     - 8400
+     - 9422
+     - 7479
+   * - C0 at XP (pF)
+     - 430.9
+     - 481.1
+     - 383.4
+
+N's delays are within 5 ps of P's. C0 is about 20 pF a side above the drawn MIM value: wiring of
+the stacked plates. Areas: drv 8,421 um2, rcpole 330,900 um2 (mostly C0).
+
+.. image:: core_layout.png
+
 Performance
 -----------
 
-The sign-off figures are in the README's table, from the runs that it names. Curves (schematic,
-tt; doc/plots.py draws them from a run's tables): the step from the whole sign-off run of commit
-bcfbc97, the held codes and the loop gain from the CI run of commit 110b5d1:
+The sign-off figures are in the README's table, from the CI run that it names. The curves below
+(doc/plots.py) are of the first circuit (schematic, tt): the step from the whole sign-off run of
+commit bcfbc97, the held codes and the loop gain from the CI run of commit 110b5d1; they are not
+yet redrawn for this circuit.
 
 .. image:: step_tt.png
 .. image:: levels_tt.png
 .. image:: loop_tt.png
 
-What is not built yet (the real-number model and its rows, the logic bench, the flow, the drawn
-core, the crossings) is listed in signoff/pending.
+What is not built yet (the real-number model and its rows, the logic bench, the flow) and what is
+not met is listed in signoff/pending.

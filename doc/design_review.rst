@@ -148,8 +148,8 @@ two commands run on a clean clone).
        modulator's transient adds to it, and the figure depends on the step's moment.
      - blocks settle
      - Tried: more op-amp bias while FAST is up (its switched units kicked VOUT at every stage
-       change; taken out); kept: the MFB's switches turn off over a slow ramp (exit kick 4.5 to
-       1.4 mV) and the schedule (16, 1, 20). Out of reach with a three-stage exit (F8).
+       change) and slow switch turn-off (its half-on switches broke the DC gain ratio); both
+       taken out. Kept: the schedule (16, 1, 20). Out of reach with a three-stage exit (F8).
      - step bench; make settle-sweep; signoff/pending (settle).
    * - R3-3
      - signoff/pending missed three unmet figures: CI's wall time against the 30-minute aim, the

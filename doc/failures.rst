@@ -84,9 +84,12 @@ F8. The 150 mV step misses 4 us at the slow and fast corners (row settle; settle
     Attempt 4, no boost, (14, 2, 21): 4.85 us at slow (up; 3.27 down). The exit still kicked VOUT
     by 5.6 mV: on a static bench (FAST0 falling, drivers held, slow) the MFB's R3 copy, switched
     off within a few ns, cut its current into VOUT faster than the loop follows (4.5 mV of the
-    kick; rcpole's switches 0.6 mV). Fix kept: the MFB's switches turn off over a ~300 ns ramp
-    (weak pull-down of f, weak pull-up of fb; turn-on stays fast): the kick falls to 1.4 mV, and
-    the same bench gives 3.23 us at slow, 4.65 us at fast.
+    kick; rcpole's switches 0.6 mV). Attempt 5: the MFB's switches turn off over a ~300 ns ramp
+    (weak pull-down of f, weak pull-up of fb; turn-on stays fast): the static kick falls to
+    1.4 mV, and the same bench gives 3.23 us at slow, 4.65 us at fast; but on the settled step
+    bench (below) it gave 5.46 / 5.39 us at tt (up / down) where fast edges give 4.82 / 2.34 us
+    (same commit, extracted core): while a switch is half on, its branch breaks the ratio that
+    sets the DC gain, and the ramp feeds that error into the filter's slow mode. Taken out.
     Then the ideal network (tools/network.py driven by the logic's own PD/ND, tools/settle_sweep.py;
     it tracks the transistor step within 1 mV rms) showed the figure depends on where the step
     lands in the code's MASH pattern: for (16, 6, 6), 2.3 to 6.8 us at tt over eight moments.
