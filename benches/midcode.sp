@@ -1,11 +1,12 @@
 meestep midcode: untrimmed mid-code error as the mean of the two static driver states, analog top
 * State A (PD high, ND low: P = VR, N = 0) and state B (the reverse), one run each, from an .ic
-* near the state's settled value. PD and ND are held; three clock cycles (48 MHz, 100 ps edges,
-* through 50 ohm) load them into the retiming flip-flops, then CLK stops low and the circuit
-* settles statically. FAST = 0, RST_N high. benches/midcode_post.py checks that the states
-* settled and differ by 2 G VR = 1.03 V (a cleared driver pair gives 0 V: no figure), then
-* prints error_mv = (A + B)/2 - VREF. drv has no clock-loss clear yet; when it gets one, this
-* bench must keep CLK edges coming until the end (review case R2-2; signoff/pending, clock_loss).
+* near the state's settled value. PD and ND are held; CLK (48 MHz, 100 ps edges, through 50 ohm)
+* runs until the end of each state, so the retiming flip-flops take the same PD and ND at every fall
+* and the clock-loss clear (cells/clkloss.sp) never acts (review case R2-2): P and N hold static
+* levels and the filter settles to the state. FAST = 0, RST_N high. benches/midcode_post.py checks
+* that CLK still toggled in each state's last 1 us, that the states settled and differ by
+* 2 G VR = 1.03 V (a cleared driver pair gives 0 V: no figure), then prints
+* error_mv = (A + B)/2 - VREF.
 * signoff draws the mismatch samples (the row's samples = 30, fixed seeds).
 
 .param vdd=1.8 vddd=1.8 vref=0.9 state=1
@@ -15,8 +16,7 @@ meestep midcode: untrimmed mid-code error as the mean of the two static driver s
 VDDA vdda 0 {vdd}
 VREFS vref_s 0 {vref}
 RREF vref_s vref 50
-VCLK clk_s 0 pwl(0 0 10.4167n 0 10.5167n {vddd} 20.8333n {vddd} 20.9333n 0 31.25n 0 31.35n {vddd}
-+ 41.6667n {vddd} 41.7667n 0 52.0833n 0 52.1833n {vddd} 62.5n {vddd} 62.6n 0)
+VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n)
 RCLK clk_s clk 50
 VRST rst_s 0 {vddd}
 RRST rst_s rst_n 50
@@ -44,13 +44,13 @@ CL vout 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) v(clk)
 alterparam state=1
 reset
 tran 1n 16u 0 20n
-wrdata midcode_a.txt v(vout)
+wrdata midcode_a.txt v(vout) v(clk)
 alterparam state=0
 reset
 tran 1n 16u 0 20n
-wrdata midcode_b.txt v(vout)
+wrdata midcode_b.txt v(vout) v(clk)
 .endc

@@ -5,8 +5,9 @@
 * decoupling and divider), and an op-amp instance on IB_OA (inputs at VREF, 10 pF on its output). The output currents are read through 0 V sources
 * at T1 = 1.15 ms (every ramp done and settled). At TK = 1.2 ms a 20 uA, 1 us current pulse into
 * each core's NMOS gate node (nb) kicks the bias into its wanted state whatever state it was in;
-* the same currents are read again at T2 = 1.28 ms. ratio_min is the lowest of I(T1)/I(T2) over
-* the four copies and both outputs: a bias left off reads ~0, a healthy start 1.
+* the same currents are read again at T2 = 1.28 ms. benches/startup_post.py gives ratio_min, the
+* lowest of I(T1)/I(T2) over the four copies and both outputs: a bias left off reads ~0, a healthy
+* start 1.
 .param vdd=1.8 vref=0.9
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/refbuf.sp
@@ -60,37 +61,10 @@ ikd 0 xbd.nb pulse(0 20u 1.2m 10n 10n 1u 1)
 
 .control
 set num_threads=1
-save i(vmoaa) i(vmrba) i(vmoab) i(vmrbb) i(vmoac) i(vmrbc) i(vmoad) i(vmrbd) v(vra) v(vrb) v(vrc)
+set wr_singlescale
+set wr_vecnames
+save i(vmoaa) i(vmrba) i(vmoab) i(vmrbb) i(vmoac) i(vmrbc) i(vmoad) i(vmrbd)
 tran 10n 1.3m 0 1u uic
-meas tran oa1a find i(vmoaa) at=1.15m
-meas tran oa2a find i(vmoaa) at=1.28m
-meas tran rb1a find i(vmrba) at=1.15m
-meas tran rb2a find i(vmrba) at=1.28m
-meas tran oa1b find i(vmoab) at=1.15m
-meas tran oa2b find i(vmoab) at=1.28m
-meas tran rb1b find i(vmrbb) at=1.15m
-meas tran rb2b find i(vmrbb) at=1.28m
-meas tran oa1c find i(vmoac) at=1.15m
-meas tran oa2c find i(vmoac) at=1.28m
-meas tran rb1c find i(vmrbc) at=1.15m
-meas tran rb2c find i(vmrbc) at=1.28m
-meas tran oa1d find i(vmoad) at=1.15m
-meas tran oa2d find i(vmoad) at=1.28m
-meas tran rb1d find i(vmrbd) at=1.15m
-meas tran rb2d find i(vmrbd) at=1.28m
-meas tran vr1a find v(vra) at=1.15m
-meas tran vr1b find v(vrb) at=1.15m
-meas tran vr1c find v(vrc) at=1.15m
-let r = vector(8)
-let r[0] = oa1a/oa2a
-let r[1] = rb1a/rb2a
-let r[2] = oa1b/oa2b
-let r[3] = rb1b/rb2b
-let r[4] = oa1c/oa2c
-let r[5] = rb1c/rb2c
-let r[6] = oa1d/oa2d
-let r[7] = rb1d/rb2d
-let ratio_min = vecmin(r)
-echo "ratio_min = $&ratio_min"
+wrdata startup.txt i(vmoaa) i(vmrba) i(vmoab) i(vmrbb) i(vmoac) i(vmrbc) i(vmoad) i(vmrbd)
 .endc
 .end

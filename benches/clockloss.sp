@@ -1,0 +1,54 @@
+meestep clockloss: the clock-loss clear, CLK stopped in a k = 4 frame at code 4095, and a power-up with no clock
+* Two copies of the analog top in one transient (d_cosim runs one transient a process).
+* XDUT, with the logic acting, holds code 4095 from an .ic near its settled state. CLK runs 191
+* periods and stops low after the fall that captures slot 1 of a k = 4 frame (P high, N low: the
+* state that would take VOUT to 1.414 V). That is the first k = 4 frame after the fast-settle window
+* that the start from reset opens (FAST = 0); the logic's sequence does not depend on the corner, and
+* benches/clockloss_post.py checks from the waveforms that slot 0 had P and N low and slot 1 P high,
+* N low. XPU powers up from 0 V (VDDA and its logic-level inputs ramp in 0.1 us) with no clock,
+* RST_N high and PD, ND high, so that only the clock-loss clear holds P and N low.
+* CLK, RST_N, CODE, PD, ND and FAST enter through 50 ohm with 100 ps edges; VREF through 50 ohm;
+* 10 pF on each VOUT. signoff gives the models, the temperature, vdd and the corner's params.
+
+.param vdd=1.8 vddd=1.8 vref=0.9 code=4095
+.include $ROOT/cells/meestep.sp
+.include $ROOT/cells/mfb.sp
+.include $ROOT/benches/inc/logic.sp
+.include $ROOT/benches/inc/codes.sp
+
+* ---- XDUT: clock stopped at code 4095
+VDDA vdda 0 {vdd}
+VREFS vref_s 0 {vref}
+RREF vref_s vref 50
+* 191 periods of 48 MHz; the last fall is at 191 x 20.8333 ns = 3.979 us
+VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n 191)
+RCLK clk_s clk 50
+VRST rst_s 0 pwl(0 0 30n 0 30.1n {vddd})
+RRST rst_s rst_n 50
+.include $ROOT/benches/inc/settled.sp
+XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
+CL vout 0 10p
+XLOGIC clk rst_n c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 pd nd fast1 fast0 meestep_logic_sim
+
+* ---- XPU: power-up from 0 V with no clock
+VDDP vddp 0 pwl(0 0 0.1u {vdd})
+VLP lvl_p 0 pwl(0 0 0.1u {vddd})
+VREFP vrefp_s 0 {vref}
+RREFP vrefp_s vrefp 50
+RCLKP clkp 0 50
+RRSTP lvl_p rstp 50
+RPDP lvl_p pdp 50
+RNDP lvl_p ndp 50
+RF1P f1p 0 50
+RF0P f0p 0 50
+XPU vddp 0 vrefp clkp rstp pdp ndp f1p f0p voutp meestep
+CLP voutp 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
+tran 1n 12u 0 2n
+wrdata clockloss.txt v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
+.endc
