@@ -2,6 +2,7 @@
 #   make run      the main job: the whole circuit at typical, printing VOUT at the held codes
 #   make test     the project's own tests (what .ci/run calls), after building the logic
 #   make signoff  the sign-off run of signoff/meestep.toml (minutes; CI runs it whole)
+#   make crossings  the blocks' shortest benches at the crossings, outside CI (doc/crossings.txt)
 
 BUILD := build
 VVP   := $(BUILD)/rtl/meestep_cosim.vvp
@@ -33,3 +34,10 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD) spec
+
+# the crossings of the specification's ranges (design review DR2, DR3), once outside CI: each
+# block's shortest bench at the six corners of tools/crossings.toml, two ngspice at a time;
+# writes doc/crossings.txt (tens of minutes)
+.PHONY: crossings
+crossings: rtl
+	python3 tools/crossings.py

@@ -1,12 +1,14 @@
 meestep clockloss: the clock-loss clear, CLK stopped in a k = 4 frame at code 4095, and a power-up with no clock
 * Two copies of the analog top in one transient (d_cosim runs one transient a process).
-* XDUT, with the logic acting, holds code 4095 from an .ic near its settled state. CLK runs 191
+* XDUT, with the logic acting, holds code 4095 from an .ic near its settled state. CLK runs 485
 * periods and stops low after the fall that captures slot 1 of a k = 4 frame (P high, N low: the
-* state that would take VOUT to 1.414 V). That is the first k = 4 frame after the fast-settle window
-* that the start from reset opens (FAST = 0); the logic's sequence does not depend on the corner, and
-* benches/clockloss_post.py checks from the waveforms that slot 0 had P and N low and slot 1 P high,
-* N low. XPU powers up from 0 V (VDDA and its logic-level inputs ramp in 0.1 us) with no clock,
-* RST_N high and PD, ND high, so that only the clock-loss clear holds P and N low.
+* state that would take VOUT to 1.414 V). The fast-settle window that the start from reset opens
+* ends at 3.6 us (FAST = 0 from then); the frame starts at 10.08 us, so that VOUT has settled at the
+* stop. The logic's sequence does not depend on the corner, and benches/clockloss_post.py checks from
+* the waveforms that slot 0 had P and N low and slot 1 P high, N low. The run ends 8 us after the
+* stop (VOUT's undershoot below VREF included). XPU powers up from 0 V (VDDA and its logic-level
+* inputs ramp in 0.1 us) with no clock, RST_N high and PD, ND high, so that only the clock-loss clear
+* holds P and N low.
 * CLK, RST_N, CODE, PD, ND and FAST enter through 50 ohm with 100 ps edges; VREF through 50 ohm;
 * 10 pF on each VOUT. signoff gives the models, the temperature, vdd and the corner's params.
 
@@ -20,8 +22,8 @@ meestep clockloss: the clock-loss clear, CLK stopped in a k = 4 frame at code 40
 VDDA vdda 0 {vdd}
 VREFS vref_s 0 {vref}
 RREF vref_s vref 50
-* 191 periods of 48 MHz; the last fall is at 191 x 20.8333 ns = 3.979 us
-VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n 191)
+* 485 periods of 48 MHz; the last fall is at 485 x 20.8333 ns = 10.104 us
+VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n 485)
 RCLK clk_s clk 50
 VRST rst_s 0 pwl(0 0 30n 0 30.1n {vddd})
 RRST rst_s rst_n 50
@@ -49,6 +51,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
-tran 1n 12u 0 2n
+tran 1n 18.1u 0 2n
 wrdata clockloss.txt v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
 .endc
