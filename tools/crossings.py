@@ -11,8 +11,9 @@ It writes doc/crossings.txt from every run that build/crossings/ holds (each kee
 ran; a run of some benches renews theirs): each row's worst figure at each crossing, marked where
 it misses its limit, 'none' where the run gave no figure, 'not run', and each run's printed
 figures. It exits non-zero if any entry missed, gave no figure or was not run.
-Usage: python3 tools/crossings.py [-j 1|2] [BENCH ...]   (from the project's root; default: two at
-once, every bench and step_n3, the N3 variants; --table only rewrites the table)
+Usage: python3 tools/crossings.py [-j 1|2] [--corner NAME,...] [BENCH ...]   (from the project's
+root; default: two at once, every corner, every bench and step_n3, the N3 variants; --table only
+rewrites the table)
 """
 
 import concurrent.futures
@@ -180,6 +181,9 @@ def main(args):
         workers, args = int(args[1]), args[2:]
         if workers not in (1, 2):
             raise SystemExit("-j takes 1 or 2")
+    chosen = None
+    if args[:1] == ["--corner"]:
+        chosen, args = args[1].split(","), args[2:]
     benches = [] if args == ["--table"] else args or [*BENCHES, "step_n3"]
     if unknown := [bench for bench in benches if bench not in (*BENCHES, "step_n3")]:
         raise SystemExit(f"no bench {unknown}; there are {BENCHES} and step_n3 (the step with N3 -+ 4 at the RC extremes)")
@@ -187,9 +191,14 @@ def main(args):
         raise SystemExit("build/rtl/meestep_cosim.vvp is missing: make rtl first")
     OUT.mkdir(parents=True, exist_ok=True)
     corners = [corner["name"] for corner in settings["corner"]]
+    if chosen is not None:
+        if unknown := [corner for corner in chosen if corner not in corners]:
+            raise SystemExit(f"no corner {unknown}; there are {corners}")
+        corners = chosen
     jobs = [(bench, corner, ROOT, f"{bench}.{corner}") for bench in benches if bench in BENCHES for corner in corners]
     n3 = default_n3()
-    variants = [(n, corner) for n in (n3 - N3_STEP, n3 + N3_STEP) for corner in RC_EXTREMES] if "step_n3" in benches else []
+    variants = [(n, corner) for n in (n3 - N3_STEP, n3 + N3_STEP) for corner in RC_EXTREMES
+                if corner in corners] if "step_n3" in benches else []
     for n, corner in variants:
         jobs.append(("step", corner, build_variant(n), f"step_n3_{n}.{corner}"))
     alone = [job for job in jobs if job[0] in ALONE]
