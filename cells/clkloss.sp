@@ -1,4 +1,4 @@
-* clkloss: clock-loss clear, CLR_N = RST_N and (an edge of CLK within about 4 periods, 85 ns).
+* clkloss: clock-loss clear, CLR_N = RST_N and (a CLK edge within the last ~4 periods); ports VDDA VSSA CLK RST_N CLR_N
 .subckt clkloss VDDA VSSA CLK RST_N CLR_N
 * --- clock buffer: a small load on CLK; ck resets timer A while CLK is high, ckb timer B while low
 XMPc1   ckb   CLK   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2 fF on CLK
@@ -6,12 +6,12 @@ XMNc1   ckb   CLK   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 XMPc2   ck    ckb   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one reset gate and the wire
 XMNc2   ck    ckb   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- timer A (CLK stuck low): RA charges CA from VDDA; ck high empties it each period
-XRA1    VDDA  ra1   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60 $ 4 x 59 kOhm = 240 kOhm: tau = RA CA = 120 ns, 85 ns to VDDA/2
+XRA1    VDDA  ra1   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60 $ 4 units, ~240 kOhm: RA CA ~120 ns, ~0.7 RA CA to the trip at ~VDDA/2 (~4 CLK periods)
 XRA2    ra1   ra2   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60 $ narrowest poly, least area for the value
 XRA3    ra2   ra3   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60
 XRA4    ra3   ta    VSSA  sky130_fd_pr__res_high_po w=0.35 l=60
-XCA     ta    VSSA  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF: MIM, no voltage dependence
-XMNra   ta    ck    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ~2 kOhm: empties 0.5 pF in ~10 ns at ss, holds ta < 20 mV against RA's 7.5 uA
+XCA     ta    VSSA  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF MIM: linear, and its spread is the RC corners' own
+XMNra   ta    ck    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties CA within a CLK phase; near VSSA against RA's few uA
 * --- timer B (CLK stuck high): the same, emptied while CLK is low
 XRB1    VDDA  rb1   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60 $ as RA
 XRB2    rb1   rb2   VSSA  sky130_fd_pr__res_high_po w=0.35 l=60
