@@ -10,7 +10,6 @@
 * Blocks: bias (constant-gm reference) -> refbuf (VR = 4/3 VREF, the drivers' supply) and the
 * op-amp; drv (clock buffer, retiming flip-flops, the inverter pair on VR) -> rcpole (R0, C0 and
 * its fast-settle branches) -> mfb (balanced multiple-feedback low-pass around the op-amp).
-* clkloss clears drv's flip-flops while RST_N is low or no CLK edge has come for about 4 periods.
 * The wire loads are estimates until the core is drawn.
 *
 .subckt meestep VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT
