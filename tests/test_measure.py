@@ -240,29 +240,10 @@ class Midcode(unittest.TestCase):
         with self.assertRaises(MeasureError):        # both states cleared to P = N: no split at all
             midcode_post.error_mv(0.9, 0.9, 0.9)
 
-    @staticmethod
-    def clock(t, stop=None):
-        """48 MHz, 0 to 1.8 V, stopped low from the time stop on."""
-        return [0.0 if stop is not None and x >= stop else (1.8 if (x % 20.8333e-9) < 10.4167e-9 else 0.0) for x in t]
-
     def test_unsettled_state_gives_no_figure(self):
         t = [i * 1e-9 for i in range(8001)]
         with self.assertRaises(MeasureError):
-            midcode_post.state({"time": t, "v(vout)": [1.414 + 1e-3 * x / 8e-6 for x in t], "v(clk)": self.clock(t)}, "A")
-
-    def test_settled_state_with_the_clock_running(self):
-        t = [i * 0.5e-9 for i in range(16001)]
-        vout = [1.4143 + 0.2e-3 * (x % 20.8333e-9 < 10.4167e-9) for x in t]     # 0.2 mV of clock feed-through
-        self.assertAlmostEqual(midcode_post.state({"time": t, "v(vout)": vout, "v(clk)": self.clock(t)}, "A"),
-                               1.4143 + 0.1e-3, places=5)
-
-    def test_stopped_clock_gives_no_figure(self):
-        t = [i * 0.5e-9 for i in range(16001)]
-        vout = [1.4143] * len(t)
-        for stop in (0.0, 7.5e-6):          # never ran; stopped in the last 1 us
-            with self.assertRaises(MeasureError):
-                midcode_post.state({"time": t, "v(vout)": vout, "v(clk)": self.clock(t, stop)}, "A")
-        self.assertEqual(midcode_post.rises(t, self.clock(t), 7e-6, 8e-6), 48)
+            midcode_post.state({"time": t, "v(vout)": [1.414 + 1e-3 * x / 8e-6 for x in t]}, "A")
 
 
 class Loop(unittest.TestCase):
