@@ -2,7 +2,6 @@
 #   make run      the main job: the whole circuit at typical, printing VOUT at the held codes
 #   make test     the project's own tests (what .ci/run calls), after building the logic
 #   make signoff  the sign-off run of signoff/meestep.toml (minutes; CI runs it whole)
-#   make crossings  the blocks' shortest benches at the crossings, outside CI (doc/crossings.txt)
 
 BUILD := build
 VVP   := $(BUILD)/rtl/meestep_cosim.vvp
