@@ -36,7 +36,7 @@ clean:
 
 # the crossings of the specification's ranges (design review DR2, DR3), once outside CI: each
 # block's shortest bench at the six corners of tools/crossings.toml, two ngspice at a time;
-# writes doc/crossings.txt (tens of minutes)
+# writes doc/crossings.txt (hours on two cores: the whole-circuit benches run 10-25 min each)
 .PHONY: crossings
 crossings: rtl
 	python3 tools/crossings.py
