@@ -74,3 +74,10 @@ clean:
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+# the crossings of the specification's ranges (design review DR2, DR3), once outside CI: each
+# block's shortest bench at the six corners of tools/crossings.toml, two ngspice at a time;
+# writes doc/crossings.txt (hours on two cores: the whole-circuit benches run 10-25 min each)
+.PHONY: crossings
+crossings: rtl layout
+	python3 tools/crossings.py
