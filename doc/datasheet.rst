@@ -43,7 +43,8 @@ Pins
        about 11 uA at mid-code)
    * - CLK
      - logic, drv
-     - 48 MHz; PD/ND launch on its rise and are retimed on its fall
+     - 48 MHz; PD/ND launch on its rise and are retimed on its fall; no edge for about four
+       periods clears the drivers (VOUT goes to VREF), and a power-up with no clock ends cleared
    * - RST_N
      - logic, drv
      - asynchronous active-low reset: every logic state cleared, P = N = 0, VOUT = VREF
@@ -92,6 +93,9 @@ Block ports
    * - meestep
      - VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT
      - the analog top; VOUT = VREF + (3/7) (VP - VN)avg
+   * - clkloss
+     - VDDA VSSA CLK RST_N CLR_N
+     - CLR_N low (drv cleared) while RST_N is low or CLK has had no edge for about four periods
 
 Blocks
 ------
@@ -132,8 +136,10 @@ Blocks
        offset sigma 0.135 mV (40 samples); en 4.8 nV/rtHz, flicker corner 1.46 kHz
    * - clkloss
      - cells/clkloss.sp
-     - two timers (CLK high, CLK low) and a NAND with RST_N into drv's clear: clears after about
-       four missing periods (65-124 ns over the crossings, clockloss bench)
+     - two RC timers (240 kOhm of res_high_po, 0.5 pF MIM), one emptied by each CLK phase, and a
+       NAND with RST_N into drv's clear: from the last CLK edge to P = N = 0 in 88.6 / 110.6 /
+       73.0 ns at tt / slow / fast (clockloss bench, schematic, commit 337fda0); no clear with
+       CLK at 48 MHz
 
 Fast-settle
 -----------

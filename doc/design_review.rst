@@ -126,8 +126,9 @@ two commands run on a clean clone).
      - The midcode bench's measurement refuses states that do not differ by 2 G VR = 1.03 V
        +- 30 mV, and the bench keeps CLK edges coming until the end of each state, now that the
        clock-loss clear is built.
-     - midcode bench (row midcode, 30 samples); its post script's tests (swapped and cleared
-       states, a stopped clock give no figure).
+     - midcode bench (row midcode, 30 samples); its post script refuses a state with fewer than
+       43 CLK rises in its last 1 us (tests/test_midcode_post.py: swapped and cleared states, a
+       stopped clock give no figure).
    * - R2-3
      - CODE has no timing contract: 2047 -> 2048 with bit skew across the sampling edge can be
        latched as 4095 for a frame, raising FAST and a 25 mV glitch.

@@ -137,3 +137,8 @@ F13. The first core bench, seven copies of the core in one deck, had not finishe
     Cause: seven extracted rcpoles (452 MIM units each) in one matrix.
     Fix: one copy of the core, run once a level with alterparam and reset: about 5 minutes a
     corner.
+
+F14. The clock-loss bench first measured the fast-settle window's overshoot, not the clear.
+    Cause: it stopped the clock 0.4 us after the window closed, while VOUT still moved (1.205 V
+    at the stop at tt; a further 2.2 mV rise after the stop at slow).
+    Fix: the clock stops in a k = 4 frame at 10.1 us, once VOUT has settled.

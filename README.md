@@ -9,7 +9,9 @@ A two-stage triple-integration MASH noise shaper (1-2, seven levels, local feedb
 SystemVerilog drives a differential six-slot PWM of retimed CMOS inverters on VR = (4/3) VREF; an
 RC pole and a two-stage Miller op-amp in a balanced multiple-feedback low-pass smooth it. After a
 code step of more than 32 codes the logic opens a fast-settle window in which every resistor of
-the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the DC gain.
+the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the DC gain. A
+clock-loss clear empties the drivers when CLK stops. The core (drv and rcpole) is drawn in Magic
+and simulated from its extraction.
 
 ```
  CODE[11:0] +------------------------- logic (rtl/, VDDD) --------------------------+
@@ -17,8 +19,9 @@ the filter is switched to 1/2.5, 1/2 and 1/1.5 of itself in stages, keeping the 
  CLK 48 MHz | RST_N          step detector ------------------------------------>   |--FAST1:0-+
  --+------->+--------------------------------------------------------------------+           |
    |   +----------------------------------- analog top (cells/meestep.sp) ----------------v--+
-   +-->| drv: clock buffer, two retiming flip-flops (CLK fall, clear from RST_N), two inverters |
-       |      on VR -> P, N                                                                     |
+   +-->| clkloss: RST_N and "CLK seen in the last ~4 periods" -> clear                          |
+       | drv: clock buffer, two retiming flip-flops (CLK fall, clear), two inverters on VR      |
+       |      -> P, N  (drawn)                                                                  |
  VREF  | refbuf: VR = 4/3 VREF, 1.07 nF MOS decoupling    bias: constant-gm reference, start-up |
  ----->| rcpole: R0 || fast copies, C0 to VSSA -> XP, XN                                      |
        | mfb: balanced MFB (R1 R2 R3 C1 C2, fast copies), mirror side to VREF, op-amp -> VOUT  |
@@ -54,24 +57,29 @@ Nothing here is signed off: only SIGNOFF PASS is.
 
 Tools it needs, all on the build machine: `signoff` (the project's sign-off command; only its
 last line SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the list in
-`signoff/pending`), ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog, Python 3, make.
+`signoff/pending`), ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog, Magic, Python 3
+with NumPy, make; matplotlib only for `make plots`, which installs it in a venv under build/.
 The kit is sky130A under `$PDK_ROOT`.
 
     make run     # the whole circuit at typical, transistors with the logic acting: VOUT at the held codes
     make test    # the project's tests (what .ci/run calls before the sign-off run)
 
-`make signoff` runs the whole sign-off of `signoff/meestep.toml` (every bench at every corner;
-tens of minutes). `.ci/run` builds everything from source, runs the tests, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`.
+`make signoff` runs the whole sign-off of `signoff/meestep_core.toml` (the drawn core: DRC, LVS,
+extraction, the core bench) and `signoff/meestep.toml` (every bench at every corner; tens of
+minutes). `.ci/run` builds everything from source (the logic and the layout), runs the tests, runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Outside CI:
+`make layout`, `make blocks` (the block decks), `make sweep` (every code's worst ripple window on
+the ideal-part network), `make settle-sweep`, `make crossings`, `make plots`.
 
 ## Where things are
 
 | folder | what |
 |---|---|
-| cells/ | one block a file: bias, refbuf, drv, rcpole, opamp (the leaf cells), mfb (around the op-amp), meestep (the analog top) |
-| rtl/ | the logic: synchroniser, MASH 1-2, slot mapper, fast-settle control; rtl/cosim/ wraps it for ngspice's d_cosim |
-| benches/ | the sign-off benches (levels, step, loop, startup, midcode), their measurements, and development decks in benches/blocks/ |
-| signoff/ | the sign-off configuration, the locked limits, and the pending list |
-| tests/ | the measurements' tests, the logic's Icarus test, the planted faults |
-| tools/ | tools/filter_design.py, the filter sized on paper (ideal op-amp) |
-| doc/ | the datasheet, the design review table, the design failures |
+| cells/ | one block a file: bias, refbuf, drv, rcpole, opamp, clkloss (the leaf cells), mfb (around the op-amp), meestep (the analog top) |
+| layout/ | core.tcl: drv and rcpole drawn from the kit's device generators (make layout) |
+| rtl/ | the logic: synchroniser, MASH 1-2, slot mapper, fast-settle control; rtl/cosim/ wraps it for ngspice's d_cosim (with the settled start's state load) |
+| benches/ | the sign-off benches (levels, step, loop, startup, midcode, clockloss, core), their measurements, and the block decks in benches/blocks/ |
+| signoff/ | the two sign-off configurations (meestep, meestep_core), their locked limits, and the pending list |
+| tests/ | the measurements' and tools' tests, the logic's Icarus test, the planted faults |
+| tools/ | the ideal-part network driven by the logic's own sequence (network.py, logic_trace.sv), the ripple and settle sweeps, the settled start, the crossings, filter_design.py |
+| doc/ | the datasheet, the design review table, the design failures, the ripple sweep and crossings tables |
