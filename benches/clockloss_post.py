@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, read_table, run, window_mean  # noqa: E402
+from measure import MeasureError, condition, read_table, run, value_at, window_mean  # noqa: E402
 
 PMOS = ("@m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id]")
 COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)", *PMOS,
@@ -36,13 +36,6 @@ WINDOW = 1e-6
 RUN_FROM = 0.1e-6        # reset is over and the clock has run
 
 
-def _at(t, y, when):
-    for i in range(1, len(t)):
-        if t[i] >= when:
-            if t[i] == t[i - 1]:
-                return y[i]
-            return y[i - 1] + (y[i] - y[i - 1]) * (when - t[i - 1]) / (t[i] - t[i - 1])
-    raise MeasureError(f"{when:g} s lies past the record's end {t[-1]:g} s")
 
 
 def edges(t, y):
@@ -71,9 +64,9 @@ def stop_and_clear(table):
         raise MeasureError("CLK stopped high: the bench stops it low after the fall that captures slot 1")
     if t[-1] < t_stop + AFTER:
         raise MeasureError(f"the record ends {(t[-1] - t_stop) * 1e6:.3g} us after the stop, before {AFTER * 1e6:g} us")
-    level = _at(t, vr, t_stop)
-    before = (_at(t, p, falls[-2] + SETTLE), _at(t, n, falls[-2] + SETTLE))
-    after = (_at(t, p, t_stop + SETTLE), _at(t, n, t_stop + SETTLE))
+    level = value_at(t, vr, t_stop)
+    before = (value_at(t, p, falls[-2] + SETTLE), value_at(t, n, falls[-2] + SETTLE))
+    after = (value_at(t, p, t_stop + SETTLE), value_at(t, n, t_stop + SETTLE))
     if not (before[0] < LOW * level and before[1] < LOW * level and after[0] > HIGH * level and after[1] < LOW * level):
         raise MeasureError(f"the clock did not stop in slot 1 of a k = 4 frame: P, N = {before[0]:.3f}, {before[1]:.3f} V "
                            f"in the slot before and {after[0]:.3f}, {after[1]:.3f} V in the last (VR = {level:.3f} V)")
@@ -92,7 +85,7 @@ def figures(table, vdd, vref):
     t = table["time"]
     t_stop, clear = stop_and_clear(table)
     end = t[-1]
-    vout_stop = _at(t, table["v(vout)"], t_stop)
+    vout_stop = value_at(t, table["v(vout)"], t_stop)
     vout = [vout_stop, *(v for x, v in zip(t, table["v(vout)"]) if x > t_stop)]
     running = [v for x, v in zip(t, table["v(xdut.clr_n)"]) if RUN_FROM <= x <= t_stop]
     if not running:

@@ -25,14 +25,14 @@ Usage: python3 benches/levels.py [CODE ...]   (default: both ends, mid-code, the
 
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import settled_start  # noqa: E402
-from measure import MeasureError, condition, ideal_vout, ngspice, read_table, run, window_mean, window_pp  # noqa: E402
+from measure import (MeasureError, condition, ideal_vout, ngspice, read_table, run, signoff_inputs,  # noqa: E402
+                     window_mean, window_pp)
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXED = (0, 2048, 4095)
@@ -70,19 +70,10 @@ def deck(code, header, netlist, params):
     """benches/levels.sp for one code, with signoff's header and cells and the settled start's
     parameters; the logic's model is linked into the run's folder (ngspice lowers the case of a
     d_cosim path) and loads the saved state."""
-    text = (ROOT / "benches" / "levels.sp").read_text()
-    logic = (ROOT / "benches" / "inc" / "logic.sp").read_text()
-    logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]',
-                       'sim_args=["./meestep_cosim.vvp" "+state=./state.txt"]', logic)
-    text, m = re.subn(r"(?m)^\.include \$ROOT/benches/inc/logic\.sp\s*$", lambda _: logic, text)
-    if n != 1 or m != 1:
-        raise MeasureError("benches/levels.sp or benches/inc/logic.sp: the logic's model line is not where expected")
-    body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
-    # the deck's own defaults for a hand run give way to the corner's (in the header) and the code
-    body, n = re.subn(r"(?m)^\.param vdd=\S+ vddd=\S+ vref=\S+ code=\S+\s*$", "", body)
-    body, m = re.subn(r"(?m)^tran 1n 10u$", f"tran 1n {HOLD:.6g}", body)
-    if n != 1 or m != 1:
-        raise MeasureError("benches/levels.sp: its default parameters or tran line are not where expected")
+    try:
+        body = settled_start.deck_body("levels", r"\.param vdd=\S+ vddd=\S+ vref=\S+ code=\S+", "tran 1n 10u", HOLD)
+    except settled_start.StartError as error:
+        raise MeasureError(str(error)) from None
     return (f"* levels, code {code}\n{header}\n.param code={code}\n{settled_start.param_lines(params)}"
             f".include \"{netlist}\"\n{body}\n.end\n")
 
@@ -90,9 +81,7 @@ def deck(code, header, netlist, params):
 def simulate(folder, code, header, netlist, rc, vref):
     place = Path(folder) / f"code_{code}"
     place.mkdir(parents=True, exist_ok=True)
-    link = place / "meestep_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(VVP)
+    settled_start.link_logic(place, VVP)
     try:
         k, pp, where = settled_start.burst_start(place, code, rc, vref, HOLD)
         params = settled_start.start(place, code, rc, vref, k)
@@ -114,14 +103,7 @@ def main(args):
         codes = [int(word) for word in args] or [*FIXED, *settled_start.worst_codes(TABLE, rc, WORST, FIXED)]
     except settled_start.StartError as error:
         raise MeasureError(str(error)) from None
-    if not VVP.is_file():
-        raise MeasureError(f"{VVP} is missing: build the logic first (make rtl)")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise MeasureError(f"{name} is not set")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    Path(netlist).read_text()                    # the cells as signoff gives them
+    header, netlist = signoff_inputs(VVP)
     vref, vdd = condition("vref"), condition("vdd")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -57,6 +57,14 @@ def _at(t, y, when):
     return y[-1]
 
 
+def value_at(t, y, when):
+    """y at the time when, by linear interpolation between the two points around it; a time
+    outside the record raises."""
+    if not t or not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when:g} s lies outside the record")
+    return _at(t, y, when)
+
+
 def _window(t, y, t0, t1):
     """The points of the window [t0, t1], its ends interpolated."""
     if not t1 > t0:
@@ -137,6 +145,20 @@ def ngspice(deck, folder, name):
     bad = ngspice_failures(log)
     if done.returncode or bad:
         raise MeasureError(f"ngspice failed on {folder / name}.sp: {(bad or ['exit code %d' % done.returncode])[0][:160]}")
+
+
+def signoff_inputs(vvp):
+    """(header text, netlist path) that signoff gives a command bench ($SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST), once the compiled logic vvp is there; anything missing raises."""
+    if not Path(vvp).is_file():
+        raise MeasureError(f"{vvp} is missing: build the logic first (make rtl)")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            raise MeasureError(f"{name} is not set")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    Path(netlist).read_text()                    # the cells as signoff gives them
+    return header, netlist
 
 
 def run(main):

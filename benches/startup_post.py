@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table, run  # noqa: E402
+from measure import MeasureError, read_table, run, value_at  # noqa: E402
 
 T1 = 1.15e-3
 T2 = 1.28e-3
@@ -21,16 +21,6 @@ COPIES = "abcd"
 OUTPUTS = {"oa": "i(vmoa{})", "rb": "i(vmrb{})"}
 
 
-def value_at(t, y, when):
-    """y at the time when, by linear interpolation between the two points around it."""
-    if not t[0] <= when <= t[-1]:
-        raise MeasureError(f"{when:g} s lies outside the record {t[0]:g} .. {t[-1]:g} s")
-    for i in range(1, len(t)):
-        if t[i] >= when:
-            if t[i] == t[i - 1]:
-                return y[i]
-            return y[i - 1] + (y[i] - y[i - 1]) * (when - t[i - 1]) / (t[i] - t[i - 1])
-    return y[-1]
 
 
 def ratios(table):

@@ -16,14 +16,13 @@ Usage: python3 benches/step.py   (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIG
 
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import settled_start  # noqa: E402
-from measure import MeasureError, condition, ngspice, read_table, run  # noqa: E402
+from measure import MeasureError, condition, ngspice, read_table, run, signoff_inputs  # noqa: E402
 from step_post import one_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,18 +35,11 @@ T_END = 13e-6
 
 def deck(codea, codeb, header, netlist, params):
     """benches/step.sp for one step, with signoff's header and cells and the settled start."""
-    text = (ROOT / "benches" / "step.sp").read_text()
-    logic = (ROOT / "benches" / "inc" / "logic.sp").read_text()
-    logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]',
-                       'sim_args=["./meestep_cosim.vvp" "+state=./state.txt"]', logic)
-    text, m = re.subn(r"(?m)^\.include \$ROOT/benches/inc/logic\.sp\s*$", lambda _: logic, text)
-    if n != 1 or m != 1:
-        raise MeasureError("benches/step.sp or benches/inc/logic.sp: the logic's model line is not where expected")
-    body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
-    body, n = re.subn(r"(?m)^\.param vdd=\S+ vddd=\S+ vref=\S+ codea=\S+ codeb=\S+ tstep=\S+\s*$", "", body)
-    body, m = re.subn(r"(?m)^tran 1n 13u$", f"tran 1n {T_END:.6g}", body)
-    if n != 1 or m != 1:
-        raise MeasureError("benches/step.sp: its default parameters or tran line are not where expected")
+    try:
+        body = settled_start.deck_body("step", r"\.param vdd=\S+ vddd=\S+ vref=\S+ codea=\S+ codeb=\S+ tstep=\S+",
+                                       "tran 1n 13u", T_END)
+    except settled_start.StartError as error:
+        raise MeasureError(str(error)) from None
     return (f"* step, {codea} -> {codeb}\n{header}\n.param codea={codea} codeb={codeb} tstep={T_STEP:.6g}\n"
             f"{settled_start.param_lines(params)}.include \"{netlist}\"\n{body}\n.end\n")
 
@@ -55,9 +47,7 @@ def deck(codea, codeb, header, netlist, params):
 def simulate(folder, name, codea, codeb, header, netlist, rc, vref):
     place = Path(folder) / f"step_{name}"
     place.mkdir(parents=True, exist_ok=True)
-    link = place / "meestep_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(VVP)
+    settled_start.link_logic(place, VVP)
     try:
         params = settled_start.start(place, codea, rc, vref, START_SLOT)
         ngspice(deck(codea, codeb, header, netlist, params), place, "step")
@@ -69,15 +59,13 @@ def simulate(folder, name, codea, codeb, header, netlist, rc, vref):
 def main(args):
     if args:
         raise MeasureError("usage: step.py")
-    rc = settled_start.corner_rc(os.environ.get("SIGNOFF_CORNER", ""))
-    if not VVP.is_file():
-        raise MeasureError(f"{VVP} is missing: build the logic first (make rtl)")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise MeasureError(f"{name} is not set")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    Path(netlist).read_text()
+    if "SIGNOFF_CORNER" not in os.environ:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    try:
+        rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
+    except settled_start.StartError as error:
+        raise MeasureError(str(error)) from None
+    header, netlist = signoff_inputs(VVP)
     vref = condition("vref")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(STEPS)) as pool:

@@ -118,6 +118,15 @@ class Ngspice(unittest.TestCase):
 
 
 class Windows(unittest.TestCase):
+    def test_value_at_interpolates_and_refuses_outside(self):
+        from measure import value_at
+        t, y = [0.0, 1e-6, 3e-6], [0.0, 1.0, -1.0]
+        self.assertAlmostEqual(value_at(t, y, 0.5e-6), 0.5)
+        self.assertAlmostEqual(value_at(t, y, 2e-6), 0.0)
+        for when in (-1e-9, 3.001e-6):
+            with self.assertRaises(MeasureError):
+                value_at(t, y, when)
+
     def test_mean_of_a_ramp_on_uneven_steps(self):
         t = uneven(10e-6)
         y = [1e5 * x for x in t]                       # 0.1 V/us

@@ -9,6 +9,7 @@ with +state=) and the network's node voltages at the CLK fall inside slot K give
 10.417 ns) continues the logic's clock, its first rise acting as rise K + 1.
 """
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -101,6 +102,33 @@ def ic_params(x, pd, nd):
     p = {k: float(x[i]) for k, i in names.items()}
     p["ic_pd"], p["ic_nd"] = pd, nd
     return p
+
+
+def deck_body(bench, defaults, tran, t_end):
+    """The body of benches/BENCH.sp for a settled run: the logic's model inlined with its saved
+    state (+state=./state.txt) and reached through the run folder's link (ngspice lowers the case
+    of a d_cosim path), the project's root written in, the deck's own default .param line
+    (regex `defaults`) taken out, and its `tran` line set to end at t_end."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    logic = (ROOT / "benches" / "inc" / "logic.sp").read_text()
+    logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]',
+                       'sim_args=["./meestep_cosim.vvp" "+state=./state.txt"]', logic)
+    text, m = re.subn(r"(?m)^\.include \$ROOT/benches/inc/logic\.sp\s*$", lambda _: logic, text)
+    if n != 1 or m != 1:
+        raise StartError(f"benches/{bench}.sp or benches/inc/logic.sp: the logic's model line is not where expected")
+    body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
+    body, n = re.subn(rf"(?m)^{defaults}\s*$", "", body)
+    body, m = re.subn(rf"(?m)^{re.escape(tran)}$", f"tran 1n {t_end:.6g}", body)
+    if n != 1 or m != 1:
+        raise StartError(f"benches/{bench}.sp: its default parameters or tran line are not where expected")
+    return body
+
+
+def link_logic(place, vvp):
+    """The compiled logic linked into a run's folder, where the deck's sim_args find it."""
+    link = Path(place) / "meestep_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
 
 
 def param_lines(params):
