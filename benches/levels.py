@@ -40,7 +40,8 @@ WORST = 3                       # the corner's worst codes of doc/ripple_sweep.t
 TABLE = ROOT / "doc" / "ripple_sweep.txt"
 WORKERS = 6                     # ngspice runs at once, one thread each: every code of a corner together
 WINDOW = 2e-6
-HOLD = 10e-6                    # from the settled start: the last two 2 us windows and 6 us before
+HOLD = 14e-6                    # the last two 2 us windows and 10 us before: at 10 us the start kick
+                                # (the network .ic against the transistors, 2-3 mV) still moved the means 0.27 mV
 AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 

@@ -142,3 +142,12 @@ F14. The clock-loss bench first measured the fast-settle window's overshoot, not
     Cause: it stopped the clock 0.4 us after the window closed, while VOUT still moved (1.205 V
     at the stop at tt; a further 2.2 mV rise after the stop at slow).
     Fix: the clock stops in a k = 4 frame at 10.1 us, once VOUT has settled.
+
+F15. The levels bench gave no figure at tt and slow in the first CI run of this circuit (commit
+    00a3e09): code 0's last two 2 us means moved 0.115 mV (tt) and 0.26 mV (slow) after a 10 us
+    hold, against 0.1 mV.
+    Cause: the ideal network's .ic does not match the transistors exactly (VR 2.3 mV low, the
+    op-amp's finite gain); the start kicks VOUT by 2-3 mV, which rings out with the filter's slow
+    mode (about 2 us).
+    Fix: 14 us holds. Hand runs of benches/levels.py with that run's header and netlists: code 0 at
+    slow and code 1211 at tt now pass the check (error 0.42 mV and 0.42 mV).
