@@ -27,7 +27,14 @@ VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n 485)
 RCLK clk_s clk 50
 VRST rst_s 0 pwl(0 0 30n 0 30.1n {vddd})
 RRST rst_s rst_n 50
-.include $ROOT/benches/inc/settled.sp
+* an .ic near code 4095's settled state (ideal parts): the filter's capacitor nodes, VOUT and VR
+.param vr0={4/3*vref}
+.param vd0={(2/3*vref*(1+code/4096) - vref)*7/3}
+.param vp0={vr0/2 + vd0/2} vn0={vr0/2 - vd0/2}
+.param vb0={vref + 0.3*(vp0 - vref)}
+.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
+.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
+.ic v(vout)={2/3*vref*(1+code/4096)} v(xdut.vr)={vr0}
 XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
 CL vout 0 10p
 XLOGIC clk rst_n c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 pd nd fast1 fast0 meestep_logic_sim
@@ -50,7 +57,7 @@ CLP voutp 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
+save v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
 tran 1n 18.1u 0 2n
-wrdata clockloss.txt v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) @m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id] v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
+wrdata clockloss.txt v(clk) v(xdut.p) v(xdut.n) v(xdut.vr) v(xdut.clr_n) v(vout) v(xpu.p) v(xpu.n) v(xpu.vr) v(xpu.clr_n) v(voutp)
 .endc

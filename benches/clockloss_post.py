@@ -8,7 +8,6 @@ last, P high and N low (slot 1), as only a k = 4 frame has; else no figure stand
   clear_ns      from the last CLK edge until P and N are both below VR/10 and stay there
   run_clr_min   the lowest CLR_N (clkloss's output) over VDDA from 0.1 us to the stop: the clear
                 must not act while CLK runs
-  idrv_ua       current from VR through the two output PMOS (|id| summed), mean of the last 1 us
   vout_stop     VOUT at the stop
   vout_max, vout_min   VOUT's extremes from the stop to the end
   vout_rise_mv  vout_max - vout_stop: how far the frozen state moved VOUT up before the clear
@@ -25,8 +24,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, condition, read_table, run, value_at, window_mean  # noqa: E402
 
-PMOS = ("@m.xdut.xdrv.xmpop.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.xdrv.xmpon.msky130_fd_pr__pfet_01v8[id]")
-COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)", *PMOS,
+COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)",
            "v(xpu.p)", "v(xpu.n)", "v(xpu.vr)", "v(xpu.clr_n)", "v(voutp)"]
 SETTLE = 2e-9            # after a CLK fall, the time for P and N to take the captured state
 LOW, HIGH = 0.1, 0.9     # of VR: a driver output low, high
@@ -97,7 +95,6 @@ def figures(table, vdd, vref):
     return {
         "clear_ns": clear * 1e9,
         "run_clr_min": min(running) / vdd,
-        "idrv_ua": sum(window_mean(t, [abs(v) for v in table[name]], end - WINDOW, end) for name in PMOS) * 1e6,
         "vout_stop": vout_stop,
         "vout_max": max(vout),
         "vout_min": min(vout),

@@ -56,8 +56,6 @@ class Record:
             "v(xdut.vr)": lambda t: 1.2,
             "v(xdut.clr_n)": lambda t: 0.0 if t < 30e-9 or t >= self.t_stop + clear else 1.8,
             "v(vout)": lambda t: 1.201 if t <= self.t_stop else ramp(t, self.t_stop, t_end, 1.201, 0.85),
-            post.PMOS[0]: lambda t: 3e-5 if self.t_stop <= t < self.t_stop + clear else 0.25e-6,
-            post.PMOS[1]: lambda t: -0.5e-6,
             "v(xpu.p)": lambda t: ramp(t, 0.1e-6, 0.2e-6, 0.6, 0.003),
             "v(xpu.n)": lambda t: ramp(t, 0.1e-6, 0.2e-6, 0.3, 0.002),
             "v(xpu.vr)": lambda t: ramp(t, 0, 0.5e-6, 0.5, 1.2),
@@ -103,7 +101,6 @@ class ClocklossPost(unittest.TestCase):
         # P falls from 1.2 V to 0 between two points 0.05 ns apart at t_stop + 90 ns
         self.assertAlmostEqual(found["clear_ns"], 90.0, delta=0.06)
         self.assertAlmostEqual(found["run_clr_min"], 1.0, places=9)
-        self.assertAlmostEqual(found["idrv_ua"], 0.75, places=6)             # |0.25| + |-0.5| uA
         self.assertAlmostEqual(found["vout_stop"], 1.201, places=9)
         self.assertAlmostEqual(found["vout_max"], 1.201, places=9)
         self.assertAlmostEqual(found["vout_min"], 0.85, places=6)
@@ -173,7 +170,7 @@ class ClocklossPost(unittest.TestCase):
             done = main(d)
             self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
             found = dict(line.split(" = ") for line in done.stdout.splitlines())
-            self.assertEqual(set(found), {"clear_ns", "run_clr_min", "idrv_ua", "vout_stop", "vout_max", "vout_min",
+            self.assertEqual(set(found), {"clear_ns", "run_clr_min", "vout_stop", "vout_max", "vout_min",
                                           "vout_rise_mv", "pu_pn_mv", "pu_clr_n", "pu_vout_max", "pu_vout_end"})
             self.assertTrue(all(math.isfinite(float(v)) for v in found.values()))
 

@@ -30,28 +30,30 @@ and simulated from its extraction.
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads, the logic
-acting through d_cosim; nothing is drawn yet), at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
-0 C, R and C high) and fast (ff, 1.89 V, 100 C, R and C low). Source: `spec/table.md` of the CI
-run of commit de8d523 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2717 s, exit 0).
+Figures from the CI run of commit 00a3e09 (`.ci/run` on a clean clone with the shared folder
+beside it, 8 cores, 6114 s, exit 1: SIGNOFF FAIL for meestep, SIGNOFF PASS for meestep_core):
+transistors with junction areas, drv and rcpole simulated from their extracted layout, the logic
+acting through d_cosim; corners tt (1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and C high), fast (ff,
+1.89 V, 100 C, R and C low). In that run the levels bench gave no figure at tt and slow (its
+settling check after 10 us holds; now 14 us, doc/failures.rst F15), four midcode samples ran out
+of their 30 minutes (now 60), and the clockloss bench stopped on an .ic it no longer had (mended
+after the run); the rows below marked so come from other named runs or have none yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: worst \|mean VOUT - ideal\| over the held codes, typical | <= 5 mV | 1.04 mV | tt | met |
-| function: the same at every corner | <= 5 mV | 1.41 mV | slow | met |
-| settle_tt: 150 mV step to within 5 mV, typical | <= 4 us | 3.73 us | tt | met |
-| settle: the same at every corner | <= 4 us | 4.99 us | slow (4.61 fast) | **missed**, pending |
-| ripple: peak-to-peak over 2 us, worst held code | <= 3 mV | 0.63 mV | fast | met |
-| power: analog power from VDDA | <= 2.5 mW | 1.33 mW | tt | met |
-| pm_opamp: op-amp phase margin in its MFB, 10 pF, every fast stage | >= 50 deg | 68.9 deg | fast | met |
+| function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 0.75 mV | fast (CI run); tt and slow: no figure in that run | met at fast; hand runs with 14 us holds (commit a5d2f02): 0.42 mV slow code 0, 0.42 mV tt code 1211 |
+| settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us | tt (3.28 slow, 4.31 fast) | **missed**, pending (out of reach with this exit, F8) |
+| ripple: peak-to-peak over the corner's worst 2 us windows | <= 3 mV | 2.08 mV | fast, code 1214 | met at fast; ideal network 2.52 mV worst at RC x0.747 |
+| power: analog power from VDDA | <= 2.5 mW | 1.36 mW | tt, code 1211 (hand run) | met |
+| pm_opamp: op-amp phase margin in its MFB, every fast stage | >= 50 deg | 68.9 deg | fast | met |
 | pm_refbuf: buffer phase margin with decoupling, 0 and 120 uA | >= 50 deg | 60.0 deg | tt | met |
 | startup: bias current after each ramp / wanted state | >= 0.9 | 1.00 | all | met |
-| midcode: mean-of-states error, mean +- 3 sigma, 30 samples | +-4 mV | -0.76 .. +0.78 mV | tt | met |
-| noise, thd, model_agree, inl (model) | | | | not built: pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built: pending |
+| midcode: mean-of-states error, mean +- 3 sigma | +-4 mV | -0.70 .. +0.51 mV (26 of 30 samples) | tt | 4 samples timed out |
+| core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | met (DRC, LVS, faults pass) |
+| clockloss rows (project's own) | | 73-111 ns clear | tt/slow/fast (schematic, commit 337fda0) | no figure in the CI run |
+| noise, thd, model_agree, inl (model); logic_bench, logic_reset, flow_* | | | | not built: pending |
 
-The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
-Nothing here is signed off: only SIGNOFF PASS is.
+Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is open.
 
 ## Use
 
