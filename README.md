@@ -50,7 +50,7 @@ after the run); the rows below marked so come from other named runs or have none
 | startup: bias current after each ramp / wanted state | >= 0.9 | 1.00 | all | met |
 | midcode: mean-of-states error, mean +- 3 sigma | +-4 mV | -0.70 .. +0.51 mV (26 of 30 samples) | tt | 4 samples timed out |
 | core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | met (DRC, LVS, faults pass) |
-| clockloss rows (project's own) | | 73-111 ns clear | tt/slow/fast (schematic, commit 337fda0) | no figure in the CI run |
+| clockloss rows (project's own): clear after the clock stops, no clear while it runs, power-up | <= 167 ns | 89.0 ns | tt, extracted core (hand run `signoff sim ... clockloss --corner tt`, commit 4886c07); 73-111 ns at the corners on the schematic (commit 337fda0) | met at tt; no figure in the CI run |
 | noise, thd, model_agree, inl (model); logic_bench, logic_reset, flow_* | | | | not built: pending |
 
 Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is open.
