@@ -22,7 +22,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, read_table, run, value_at, window_mean  # noqa: E402
+from measure import MeasureError, condition, read_table, run, value_at  # noqa: E402
 
 COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)",
            "v(xpu.p)", "v(xpu.n)", "v(xpu.vr)", "v(xpu.clr_n)", "v(voutp)"]
@@ -32,8 +32,6 @@ EDGES_MIN = 100          # the clock ran: at least this many edges before it sto
 AFTER = 2e-6             # the record must run at least this long past the stop
 WINDOW = 1e-6
 RUN_FROM = 0.1e-6        # reset is over and the clock has run
-
-
 
 
 def edges(t, y):

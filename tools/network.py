@@ -209,7 +209,8 @@ class Network:
 
 
 def ic_settled_sp(code, vref=0.9):
-    """The state that benches/inc/settled.sp sets by .ic for a code (its formulas, ideal parts)."""
+    """The state that the first circuit's .ic formulas set for a code (ideal parts): the step bench
+    as it stood, reproduced by settle_sweep; benches/clockloss.sp keeps the same .ic lines."""
     vr0 = 4 / 3 * vref
     vd0 = (2 / 3 * vref * (1 + code / 4096) - vref) * 7 / 3
     vp0, vn0 = vr0 / 2 + vd0 / 2, vr0 / 2 - vd0 / 2
