@@ -1,43 +1,34 @@
 meestep clockloss: the clock-loss clear, CLK stopped in a k = 4 frame at code 4095, and a power-up with no clock
-* Two copies of the analog top in one transient (d_cosim runs one transient a process).
-* XDUT, with the logic acting, holds code 4095 from an .ic near its settled state. CLK runs 485
-* periods and stops low after the fall that captures slot 1 of a k = 4 frame (P high, N low: the
-* state that would take VOUT to 1.414 V). The fast-settle window that the start from reset opens
-* ends at 3.6 us (FAST = 0 from then); the frame starts at 10.08 us, so that VOUT has settled at the
-* stop. The logic's sequence does not depend on the corner, and benches/clockloss_post.py checks from
-* the waveforms that slot 0 had P and N low and slot 1 P high, N low. The run ends 8 us after the
-* stop (VOUT's undershoot below VREF included). XPU powers up from 0 V (VDDA and its logic-level
-* inputs ramp in 0.1 us) with no clock, RST_N high and PD, ND high, so that only the clock-loss clear
-* holds P and N low.
-* CLK, RST_N, CODE, PD, ND and FAST enter through 50 ohm with 100 ps edges; VREF through 50 ohm;
+* Two copies of the analog top in one transient (d_cosim runs one transient a process); the deck
+* of benches/clockloss.py, which gives the settled start's parameters and nclk.
+* XDUT, with the logic acting, holds code 4095 from its settled state (benches/inc/settled.sp: the
+* logic's registers and the ideal network at the CLK fall 13 us after reset, the fast-settle window
+* long shut). CLK runs nclk periods and stops low after the fall that captures slot 1 of a k = 4
+* frame (P high, N low: the state that would take VOUT to 1.414 V); benches/clockloss.py finds that
+* fall in the logic's own trace and benches/clockloss_post.py checks from the waveforms that slot 0
+* had P and N low and slot 1 P high, N low. The run ends 8 us after the stop (VOUT's undershoot
+* below VREF included). XPU powers up from 0 V (VDDA and its logic-level inputs ramp in 0.1 us)
+* with no clock, RST_N high and PD, ND high, so that only the clock-loss clear holds P and N low.
+* CLK, CODE, PD, ND and FAST enter through 50 ohm with 100 ps edges; VREF through 50 ohm;
 * 10 pF on each VOUT. signoff gives the models, the temperature, vdd and the corner's params.
 
-.param vdd=1.8 vddd=1.8 vref=0.9 code=4095
+.param vdd=1.8 vddd=1.8 vref=0.9 code=4095 nclk=72
 .include $ROOT/cells/meestep.sp
 .include $ROOT/cells/mfb.sp
 .include $ROOT/benches/inc/logic.sp
 .include $ROOT/benches/inc/codes.sp
 
-* ---- XDUT: clock stopped at code 4095
+* ---- XDUT: clock stopped at code 4095, from the settled start (RST_N held high: node rst_hold)
+.include $ROOT/benches/inc/settled.sp
 VDDA vdda 0 {vdd}
 VREFS vref_s 0 {vref}
 RREF vref_s vref 50
-* 485 periods of 48 MHz; the last fall is at 485 x 20.8333 ns = 10.104 us
-VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n 485)
+* nclk periods of 48 MHz from the settled start's fall; the last fall is at nclk x 20.8333 ns
+VCLK clk_s 0 pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n {nclk})
 RCLK clk_s clk 50
-VRST rst_s 0 pwl(0 0 30n 0 30.1n {vddd})
-RRST rst_s rst_n 50
-* an .ic near code 4095's settled state (ideal parts): the filter's capacitor nodes, VOUT and VR
-.param vr0={4/3*vref}
-.param vd0={(2/3*vref*(1+code/4096) - vref)*7/3}
-.param vp0={vr0/2 + vd0/2} vn0={vr0/2 - vd0/2}
-.param vb0={vref + 0.3*(vp0 - vref)}
-.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
-.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
-.ic v(vout)={2/3*vref*(1+code/4096)} v(xdut.vr)={vr0}
-XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
+XDUT vdda 0 vref clk rst_hold pd nd fast1 fast0 vout meestep
 CL vout 0 10p
-XLOGIC clk rst_n c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 pd nd fast1 fast0 meestep_logic_sim
+XLOGIC clk rst_hold c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 pd nd fast1 fast0 meestep_logic_sim
 
 * ---- XPU: power-up from 0 V with no clock
 VDDP vddp 0 pwl(0 0 0.1u {vdd})

@@ -1,11 +1,15 @@
 meestep midcode: untrimmed mid-code error as the mean of the two static driver states, analog top
-* State A (PD high, ND low: P = VR, N = 0) and state B (the reverse), one run each, from an .ic
-* near the state's settled value. PD and ND are held; CLK (48 MHz, 100 ps edges, through 50 ohm)
-* runs until the end of each state, so the retiming flip-flops take the same PD and ND at every fall
-* and the clock-loss clear (cells/clkloss.sp) never acts (review case R2-2): P and N hold static
-* levels and the filter settles to the state. FAST = 0, RST_N high. benches/midcode_post.py checks
-* that CLK still toggled in each state's last 1 us, that the states settled and differ by
-* 2 G VR = 1.03 V (a cleared driver pair gives 0 V: no figure), then prints
+* State A (PD high, ND low: P = VR, N = 0) and state B (the reverse), one run each, 3 us each.
+* PD and ND are held; CLK (48 MHz, 100 ps edges, through 50 ohm) runs until the end of each state,
+* so the retiming flip-flops take the same PD and ND at every fall and the clock-loss clear
+* (cells/clkloss.sp) never acts (review case R2-2): P and N hold static levels. Each state starts
+* settled: the .ic sets only the flip-flops' and pre-drivers' nodes to the state and the clear's
+* two timers empty, so the operating point before the transient is the state's own DC solution,
+* with this sample's mismatch (the filter, the op-amp, VR), and VOUT has no settling tail (the
+* filter's slowest pole is 41 kHz: from an .ic of ideal values it took 12 us to settle within
+* 0.05 mV). FAST = 0, RST_N high. benches/midcode_post.py checks that CLK still toggled in each
+* state's last 1 us, that the last two 1 us means agree within 0.05 mV and that the states differ
+* by 2 G VR = 1.03 V (a cleared driver pair gives 0 V: no figure), then prints
 * error_mv = (A + B)/2 - VREF.
 * signoff draws the mismatch samples (the row's samples = 30, fixed seeds).
 
@@ -30,12 +34,15 @@ RF1 f1_s fast1 50
 VF0 f0_s 0 0
 RF0 f0_s fast0 50
 
-* the settled state: P, N at VR or 0 (ideal parts)
-.param vr0={4/3*vref} vp0={state*vr0} vn0={(1-state)*vr0}
-.param vb0={vref + 0.3*(vp0 - vref)}
-.ic v(xdut.xp)={vp0 - 0.35*(vp0 - vref)} v(xdut.xn)={(vn0 + vb0)/2}
-.ic v(xdut.xmfb.b)={vb0} v(xdut.xmfb.inp)={vb0} v(xdut.xmfb.a)={vb0} v(xdut.xmfb.inn)={vb0}
-.ic v(vout)={vref + 3/7*(vp0 - vn0)} v(xdut.vr)={vr0}
+* the state: the drivers' flip-flops and pre-drivers (P side: master map = not PD, mbp = PD;
+* slave sap = not PD, qp = PD; pre-driver qap, qbp, qcp; N side the same with ND), the clear's
+* timers empty (CLR_N high); every other node takes the operating point
+.param pd0={state} nd0={1-state}
+.ic v(xdut.xdrv.map)={(1-pd0)*vdd} v(xdut.xdrv.mbp)={pd0*vdd} v(xdut.xdrv.sap)={(1-pd0)*vdd}
+.ic v(xdut.xdrv.qp)={pd0*vdd} v(xdut.xdrv.qap)={(1-pd0)*vdd} v(xdut.xdrv.qbp)={pd0*vdd} v(xdut.xdrv.qcp)={(1-pd0)*vdd}
+.ic v(xdut.xdrv.man)={(1-nd0)*vdd} v(xdut.xdrv.mbn)={nd0*vdd} v(xdut.xdrv.san)={(1-nd0)*vdd}
+.ic v(xdut.xdrv.qn)={nd0*vdd} v(xdut.xdrv.qan)={(1-nd0)*vdd} v(xdut.xdrv.qbn)={nd0*vdd} v(xdut.xdrv.qcn)={(1-nd0)*vdd}
+.ic v(xdut.xcl.ta)=0 v(xdut.xcl.tb)=0
 
 XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
 CL vout 0 10p
@@ -47,10 +54,10 @@ set wr_vecnames
 save v(vout) v(clk)
 alterparam state=1
 reset
-tran 1n 16u 0 20n
+tran 1n 3u 0 20n
 wrdata midcode_a.txt v(vout) v(clk)
 alterparam state=0
 reset
-tran 1n 16u 0 20n
+tran 1n 3u 0 20n
 wrdata midcode_b.txt v(vout) v(clk)
 .endc

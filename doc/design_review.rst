@@ -99,8 +99,9 @@ two commands run on a clean clone).
        were shorter than the filter's tail at slow.
      - risks the 30-minute aim; ripple and function readings
      - levels starts each code from an .ic near its settled state and fails unless its last two
-       2 us means agree within 0.1 mV; midcode starts each state from an .ic and settles it
-       statically; the model bench will run one transistor step.
+       2 us means agree within 0.1 mV; midcode starts each state from its own operating point
+       (only the flip-flops and the clear's timers set), 3 us a state; clockloss starts settled
+       and stops the clock 1.5-2 us later; the model bench will run one transistor step.
      - CI wall time in each landing's closing note.
    * - DR11
      - Fast-settle branches switched in the MFB alone cannot speed up the real pole: C0 sits

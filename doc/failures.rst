@@ -151,3 +151,19 @@ F15. The levels bench gave no figure at tt and slow in the first CI run of this 
     mode (about 2 us).
     Fix: 14 us holds. Hand runs of benches/levels.py with that run's header and netlists: code 0 at
     slow and code 1211 at tt now pass the check (error 0.42 mV and 0.42 mV).
+
+F16. The CI run of commit f3eb330 did not finish within CI's 7200 s.
+    Cause: about 1340 us of whole-circuit transients on the extracted core (levels 252 us, step
+    78 us, midcode 30 samples of 32 us, clockloss 3 x 18 us), at reltol 1e-4 and ngspice's
+    default sparse solver, run 24 at a time on 8 cores. The midcode states began from an .ic of
+    ideal values 4 mV off, which rang out with the filter's slowest pole (41 kHz at tt, 33 kHz at
+    slow) for 12 us; the clockloss bench ran 10 us from reset before stopping the clock.
+    Fix: reltol 1e-3 with KLU (development runs at tt, extracted core: step 4.824 us and midcode
+    -0.0072 mV with either tolerance, levels code 1211 0.414 / 0.415 mV error and 0.999 mV ripple;
+    1.6 times faster, KLU a further 14%); midcode starts each state from its own operating point,
+    with only the flip-flops' and the clear's timers' nodes set (flat within 0.1 uV from 0 us; 3 us
+    a state, 65 CPU-s a sample against 330-540); clockloss starts from the settled state of code
+    4095 and stops the clock at the first slot 1 of a k = 4 frame at least 1.5 us on (111 CPU-s at
+    tt against 13 minutes); the settled start empties the clear's timers (its operating point had
+    timer A full, the clear acting until the first CLK rise); .ci/run runs both configurations at
+    once.

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
+import clockloss                    # noqa: E402
 import levels                       # noqa: E402
 import network as nw                # noqa: E402
 import settled_start as st          # noqa: E402
@@ -106,6 +107,35 @@ class TestDecks(unittest.TestCase):
         self.assertIn(".param codea=2560 codeb=1536 tstep=1e-06", text)
         self.assertIn('+state=./state.txt', text)
         self.assertIn("tran 1n 1.3e-05", text)
+
+
+    def test_clockloss_deck(self):
+        text = clockloss.deck(82, 9.7e-6, "* header", "/x/cells.spice", self.PARAMS)
+        self.assertIn(".param code=4095 nclk=82", text)
+        self.assertNotRegex(text, r"(?m)^\.param vdd=1.8 vddd=1.8 vref=0.9 code=4095 nclk=72")
+        self.assertIn('+state=./state.txt', text)
+        self.assertIn("tran 1n 9.7e-06 0 2n", text)            # the maximum step kept
+        self.assertIn("XDUT vdda 0 vref clk rst_hold", text)
+        self.assertIn("pulse(0 {vddd} 10.4167n 100p 100p 10.3167n 20.8333n {nclk})", text)
+
+
+class TestStopSlot(unittest.TestCase):
+    """benches/clockloss.py stop_slot: the first slot with PD high, ND low after a slot with both
+    low (pd bit 3, nd bit 2 of the trace; the fast bits do not matter)."""
+    LOW, P, N, BOTH = 0b0000, 0b1000, 0b0100, 0b1100
+
+    def test_known_answer(self):
+        trace = [self.P, self.LOW, self.N, self.P, self.LOW, self.P | 0b11, self.LOW, self.P]
+        self.assertEqual(clockloss.stop_slot(trace, 1, len(trace)), 5)      # slot 3 follows N, not LOW
+        self.assertEqual(clockloss.stop_slot(trace, 6, len(trace)), 7)      # the first at or after `first`
+
+    def test_swapped_sides_or_none_fail(self):
+        # N high after a low slot is the mirror state, not the hazardous one; P high with N high too
+        for trace in ([self.LOW, self.N, self.LOW, self.N], [self.LOW, self.BOTH, self.LOW, self.BOTH], []):
+            with self.assertRaises(MeasureError):
+                clockloss.stop_slot(trace, 1, len(trace))
+        with self.assertRaises(MeasureError):                               # outside the searched range
+            clockloss.stop_slot([self.LOW, self.P, self.LOW, self.N], 2, 4)
 
 
 class TestOneStep(unittest.TestCase):

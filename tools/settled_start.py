@@ -104,11 +104,12 @@ def ic_params(x, pd, nd):
     return p
 
 
-def deck_body(bench, defaults, tran, t_end):
+def deck_body(bench, defaults, tran, t_end, tail=""):
     """The body of benches/BENCH.sp for a settled run: the logic's model inlined with its saved
     state (+state=./state.txt) and reached through the run folder's link (ngspice lowers the case
     of a d_cosim path), the project's root written in, the deck's own default .param line
-    (regex `defaults`) taken out, and its `tran` line set to end at t_end."""
+    (regex `defaults`) taken out, and its `tran` line set to end at t_end (with `tail`, such as a
+    maximum step, after it)."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     logic = (ROOT / "benches" / "inc" / "logic.sp").read_text()
     logic, n = re.subn(r'sim_args=\["\$ROOT/build/rtl/meestep_cosim\.vvp"\]',
@@ -118,7 +119,7 @@ def deck_body(bench, defaults, tran, t_end):
         raise StartError(f"benches/{bench}.sp or benches/inc/logic.sp: the logic's model line is not where expected")
     body = "\n".join(text.split("\n")[1:]).replace("$ROOT", str(ROOT))
     body, n = re.subn(rf"(?m)^{defaults}\s*$", "", body)
-    body, m = re.subn(rf"(?m)^{re.escape(tran)}$", f"tran 1n {t_end:.6g}", body)
+    body, m = re.subn(rf"(?m)^{re.escape(tran)}$", f"tran 1n {t_end:.6g}{tail}", body)
     if n != 1 or m != 1:
         raise StartError(f"benches/{bench}.sp: its default parameters or tran line are not where expected")
     return body
