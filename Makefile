@@ -76,8 +76,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 # the crossings of the specification's ranges (design review DR2, DR3), once outside CI: each
-# block's shortest bench at the six corners of tools/crossings.toml, two ngspice at a time;
-# writes doc/crossings.txt (hours on two cores: the whole-circuit benches run 10-25 min each)
+# block's shortest bench at the six corners of tools/crossings.toml and the step with N3 -+ 4 at
+# the RC extremes, six signoff runs at a time; writes doc/crossings.txt (about half an hour on 8 cores)
 .PHONY: crossings
 crossings: rtl layout
 	python3 tools/crossings.py
+
+# the midcode row's 30 samples at slow and fast, once outside CI (doc/midcode_corners.txt)
+.PHONY: midcode-corners
+midcode-corners: rtl layout
+	python3 tools/midcode_corners.py

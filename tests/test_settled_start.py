@@ -57,10 +57,16 @@ class TestTable(unittest.TestCase):
             self.assertEqual(len(st.worst_codes(ROOT / "doc" / "ripple_sweep.txt", rc, 3)), 3, corner)
 
     def test_corner_rc(self):
-        self.assertEqual(st.corner_rc("slow"), 1.257)
-        self.assertEqual(st.corner_rc("fast"), 0.789)
+        self.assertEqual(st.corner_rc("slow", {}), 1.257)
+        self.assertEqual(st.corner_rc("fast", {}), 0.789)
         with self.assertRaises(st.StartError):
-            st.corner_rc("nokit_corner")
+            st.corner_rc("nokit_corner", {})
+        # a corner's own rc parameter (the crossings) comes first
+        self.assertEqual(st.corner_rc("rc_x1p33", {"SIGNOFF_RC": "1.33"}), 1.33)
+        self.assertEqual(st.corner_rc("fast", {"SIGNOFF_RC": "0.747"}), 0.747)
+        for bad in ("x1.33", "", "0", "13.3"):
+            with self.assertRaises(st.StartError):
+                st.corner_rc("rc_x1p33", {"SIGNOFF_RC": bad})
 
 
 class TestStart(unittest.TestCase):

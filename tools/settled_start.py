@@ -9,6 +9,7 @@ with +state=) and the network's node voltages at the CLK fall inside slot K give
 10.417 ns) continues the logic's clock, its first rise acting as rise K + 1.
 """
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -169,9 +170,20 @@ def hold_means(folder, code, rc, vref, k, hold):
     return float(first.mean()), float(last.mean())
 
 
-def corner_rc(corner):
+def corner_rc(corner, environ=None):
+    """The RC product's scale at a corner: the corner's parameter rc where it gives one
+    (SIGNOFF_RC: the crossings of tools/crossings.toml), else the sign-off corner's own."""
+    text = (os.environ if environ is None else environ).get("SIGNOFF_RC")
+    if text is not None:
+        try:
+            rc = float(text)
+        except ValueError:
+            raise StartError(f"corner {corner!r}: its rc {text!r} is not a number") from None
+        if not 0.5 <= rc <= 2.0:
+            raise StartError(f"corner {corner!r}: its rc {rc:g} is not an RC scale")
+        return rc
     if corner not in CORNER_RC:
-        raise StartError(f"corner {corner!r}: no RC scale (known: {', '.join(CORNER_RC)})")
+        raise StartError(f"corner {corner!r}: no RC scale (known: {', '.join(CORNER_RC)}; or give the corner an rc)")
     return CORNER_RC[corner]
 
 
