@@ -86,10 +86,10 @@ Block ports
      - inverting side XN -R1- A, A -C1- VSSA, A -R2- INN, INN -C2- VOUT, A -R3- VOUT; mirror side
        XP -R1- B, B -C1- VSSA, B -R2- INP, INP -C2- VREF, B -R3- VREF; IB into the op-amp
    * - opamp
-     - VDDA VSSA INP INN OUT IB F1 F0
+     - VDDA VSSA INP INN OUT IB
      - inputs at 0.70-0.92 V common mode over the codes (0.63 and 0.99 V in the static states);
-       OUT into the network and 10 pF; IB 20 uA into its diode; F1, F0 the decoded fast-settle
-       bits (VDDA levels) that add bias in the fast stages
+       OUT into the network and 10 pF; IB 20 uA into its diode (its bias is the same in every
+       fast-settle stage: the boost of attempt 3 in doc/failures.rst F8 was taken out)
    * - meestep
      - VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT
      - the analog top; VOUT = VREF + (3/7) (VP - VN)avg
@@ -137,9 +137,9 @@ Blocks
    * - clkloss
      - cells/clkloss.sp
      - two RC timers (240 kOhm of res_high_po, 0.5 pF MIM), one emptied by each CLK phase, and a
-       NAND with RST_N into drv's clear: from the last CLK edge to P = N = 0 in 88.6 / 110.6 /
-       73.0 ns at tt / slow / fast (clockloss bench, schematic, commit 337fda0); no clear with
-       CLK at 48 MHz
+       NAND with RST_N into drv's clear: from the last CLK edge to P = N = 0 in 89.0 / 111.1 /
+       73.3 ns at tt / slow / fast (clockloss bench, CI run of commit fddbe16, drv and rcpole
+       extracted); no clear with CLK at 48 MHz (CLR_N at least 0.989 of VDDA)
 
 Fast-settle
 -----------
@@ -208,7 +208,22 @@ cells/clkloss.sp sits between RST_N and drv's clear: two timers, one emptied whi
 one while it is low, each tripping after about four periods. A clock stopped high or low clears
 both retiming flip-flops (P = N = 0, VOUT goes to VREF, the drivers draw no static current); a
 power-up without a clock ends cleared. Its bench (clockloss) and the project's rows are in
-signoff/meestep.toml.
+signoff/meestep.toml: code 4095 from its settled state, the clock stopped low after the first fall
+at least 1.5 us on that captures slot 1 of a k = 4 frame (P high, N low: the state that would take
+VOUT towards 1.414 V). In the CI run of commit fddbe16 (drv and rcpole extracted), at tt / slow /
+fast: P and N both low 89.0 / 111.1 / 73.3 ns after the last edge (row: 167 ns, eight periods);
+VOUT rose 0.10 / 0.12 / 0.09 mV before the clear and went no lower than 0.895 V on its way to VREF;
+a power-up without a clock ended with P and N at most 1.9 mV and CLR_N cleared.
+
+At that power-up (VDDA ramped in 0.1 us with VREF already present) VOUT rises to 1.65-1.73 V for
+about 3 us before it settles to VREF (0.81 V at 8 us, 0.87 V at 9.5 us), though P and N are held
+low from 0.2 us (the clockloss bench's waveforms, slow, development run of the circuit of commit
+fddbe16). The likely cause, not yet shown by a run of its own: the filter's capacitors to VSSA
+(C0 and C1, about 0.9 nF a side) start empty and must charge to the common mode of about 0.9 V,
+and on the inverting side only the op-amp's output, through R3 and R2, charges them, so the
+op-amp drives high until they do. A rail regulator that follows VOUT from power-up
+would see that setpoint; the mend (a start-up path for the inverting side, or the output held at
+VREF until the network is charged) is not built, and signoff/pending lists it (powerup_vout).
 
 The drawn core
 --------------

@@ -30,27 +30,25 @@ and simulated from its extraction.
 
 ## Results
 
-Figures from the CI run of commit 00a3e09 (`.ci/run` on a clean clone with the shared folder
-beside it, 8 cores, 6114 s, exit 1: SIGNOFF FAIL for meestep, SIGNOFF PASS for meestep_core):
-transistors with junction areas, drv and rcpole simulated from their extracted layout, the logic
-acting through d_cosim; corners tt (1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and C high), fast (ff,
-1.89 V, 100 C, R and C low). In that run the levels bench gave no figure at tt and slow (its
-settling check after 10 us holds; now 14 us, doc/failures.rst F15), four midcode samples ran out
-of their 30 minutes (now 60), and the clockloss bench stopped on an .ic it no longer had (mended
-after the run); the rows below marked so come from other named runs or have none yet.
+Figures from the CI run of commit fddbe16 (`.ci/run` on a clean clone with the shared folder
+beside it, empty HOME, 8 cores: 1864 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
+pending list; SIGNOFF PASS for meestep_core): transistors with junction areas, drv and rcpole
+simulated from their extracted layout (signoff's tables say "on the schematic" because bias,
+refbuf, opamp and clkloss are not drawn), the logic acting through d_cosim; corners tt (1.8 V,
+27 C), slow (ss, 1.71 V, 0 C, R and C high), fast (ff, 1.89 V, 100 C, R and C low).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 0.75 mV | fast (CI run); tt and slow: no figure in that run | met at fast; hand runs with 14 us holds (commit a5d2f02): 0.42 mV slow code 0, 0.42 mV tt code 1211 |
-| settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us | tt (3.28 slow, 4.31 fast) | **missed**, pending (out of reach with this exit, F8) |
-| ripple: peak-to-peak over the corner's worst 2 us windows | <= 3 mV | 2.08 mV | fast, code 1214 | met at fast; ideal network 2.52 mV worst at RC x0.747 |
-| power: analog power from VDDA | <= 2.5 mW | 1.36 mW | tt, code 1211 (hand run) | met |
+| function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 1.39 mV | slow, code 4095 (tt 0.97, fast 0.74) | met |
+| settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us | tt (slow 3.27, fast 4.31) | **missed**, pending (out of reach with this exit, doc/failures.rst F8) |
+| ripple: peak-to-peak over the corner's worst 2 us windows | <= 3 mV | 2.09 mV | fast, code 1214 (tt 1.01, slow 0.51) | met; the ideal network's worst windows 2.14 / 1.05 / 0.54 mV at fast / tt / slow |
+| power: analog power from VDDA | <= 2.5 mW | 1.40 mW | tt, code 4095 | met |
 | pm_opamp: op-amp phase margin in its MFB, every fast stage | >= 50 deg | 68.9 deg | fast | met |
 | pm_refbuf: buffer phase margin with decoupling, 0 and 120 uA | >= 50 deg | 60.0 deg | tt | met |
 | startup: bias current after each ramp / wanted state | >= 0.9 | 1.00 | all | met |
-| midcode: mean-of-states error, mean +- 3 sigma | +-4 mV | -0.70 .. +0.51 mV (26 of 30 samples) | tt | 4 samples timed out |
-| core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | met (DRC, LVS, faults pass) |
-| clockloss rows (project's own): clear after the clock stops, no clear while it runs, power-up | <= 167 ns | 89.0 ns | tt, extracted core (hand run `signoff sim ... clockloss --corner tt`, commit 4886c07); 73-111 ns at the corners on the schematic (commit 337fda0) | met at tt; no figure in the CI run |
+| midcode: mean-of-states error, mean +- 3 sigma, 30 samples | +-4 mV | -0.83 .. +0.56 mV | tt | met |
+| clockloss rows (project's own): clear after the clock stops, no clear while it runs, VOUT after the stop, power-up without a clock | <= 167 ns clear | 111 ns clear | slow (tt 89, fast 73) | met, every row at every corner |
+| core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | met (DRC, LVS, extraction and the layout fault pass) |
 | noise, thd, model_agree, inl (model); logic_bench, logic_reset, flow_* | | | | not built: pending |
 
 Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is open.
@@ -69,9 +67,11 @@ The kit is sky130A under `$PDK_ROOT`.
 `make signoff` runs the whole sign-off of `signoff/meestep_core.toml` (the drawn core: DRC, LVS,
 extraction, the core bench) and `signoff/meestep.toml` (every bench at every corner; tens of
 minutes). `.ci/run` builds everything from source (the logic and the layout), runs the tests, runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Outside CI:
-`make layout`, `make blocks` (the block decks), `make sweep` (every code's worst ripple window on
-the ideal-part network), `make settle-sweep`, `make crossings`, `make plots`.
+`signoff run` on each configuration in `signoff/` (both at once) and prints `signoff/pending`;
+about 31 minutes on 8 cores. Outside CI: `make layout`, `make blocks` (the block decks), `make
+sweep` (every code's worst ripple window on the ideal-part network), `make settle-sweep`, `make
+crossings` (the specification's crossings), `make midcode-corners` (the midcode samples at slow
+and fast), `make plots`.
 
 ## Where things are
 
@@ -84,4 +84,4 @@ the ideal-part network), `make settle-sweep`, `make crossings`, `make plots`.
 | signoff/ | the two sign-off configurations (meestep, meestep_core), their locked limits, and the pending list |
 | tests/ | the measurements' and tools' tests, the logic's Icarus test, the planted faults |
 | tools/ | the ideal-part network driven by the logic's own sequence (network.py, logic_trace.sv), the ripple and settle sweeps, the settled start, the crossings, filter_design.py |
-| doc/ | the datasheet, the design review table, the design failures, the ripple sweep and crossings tables |
+| doc/ | the datasheet, the design review table, the design failures, the ripple sweep, crossings and midcode-corners tables |
