@@ -93,7 +93,8 @@ two commands run on a clean clone).
        clock-loss clear, its own block cells/clkloss.sp between RST_N and drv's clear (two timers
        emptied by CLK high and CLK low, about four periods), so drv as drawn is unchanged.
      - clockloss bench of signoff/meestep.toml with the project's own rows (clock stopped at code
-       4095; power-up without a clock), at every corner.
+       4095; power-up without a clock), at every corner (CI run of commit fddbe16: clear 89.0 /
+       111.1 / 73.3 ns at tt / slow / fast, every row met); make crossings at the six crossings.
    * - DR10
      - CI time was underestimated (about 900 us of whole-circuit transients); the levels holds
        were shorter than the filter's tail at slow.
@@ -102,7 +103,9 @@ two commands run on a clean clone).
        2 us means agree within 0.1 mV; midcode starts each state from its own operating point
        (only the flip-flops and the clear's timers set), 3 us a state; clockloss starts settled
        and stops the clock 1.5-2 us later; the model bench will run one transistor step.
-     - CI wall time in each landing's closing note.
+     - CI wall time in each landing's closing note: 1864 s in the CI run of commit fddbe16 (the
+       midcode states from their own operating point, clockloss from the settled start, reltol
+       1e-3 with KLU: doc/failures.rst F16).
    * - DR11
      - Fast-settle branches switched in the MFB alone cannot speed up the real pole: C0 sits
        behind R0, which is in rcpole. With R1, R2 and R3 switched (DC gain kept) the best
@@ -119,7 +122,10 @@ two commands run on a clean clone).
        five RC scales (make sweep, doc/ripple_sweep.txt); the levels bench holds 0, 2048, 4095 and
        the corner's three worst codes of that table, each started from the logic state (loaded
        by the d_cosim wrapper) and the network's node voltages a few us before its worst window.
-     - levels bench at every corner (row ripple); make sweep.
+     - levels bench at every corner (row ripple; CI run of commit fddbe16, extracted core:
+       2.09 / 1.01 / 0.51 mV on the transistors against the network's 2.14 / 1.05 / 0.54 mV at
+       fast / tt / slow, each corner's worst codes); make sweep (doc/ripple_sweep.txt, commit
+       48b18eb).
    * - R2-2
      - A clock-loss clear resets both retiming flip-flops about 83 ns after the mid-code bench
        stops the clock, so both "states" read 0.9 V and their mean looks right.
@@ -127,9 +133,10 @@ two commands run on a clean clone).
      - The midcode bench's measurement refuses states that do not differ by 2 G VR = 1.03 V
        +- 30 mV, and the bench keeps CLK edges coming until the end of each state, now that the
        clock-loss clear is built.
-     - midcode bench (row midcode, 30 samples); its post script refuses a state with fewer than
-       43 CLK rises in its last 1 us (tests/test_midcode_post.py: swapped and cleared states, a
-       stopped clock give no figure).
+     - midcode bench (row midcode, 30 samples; CI run of commit fddbe16 at tt: -0.83 .. +0.56 mV,
+       every sample a figure); make midcode-corners at slow and fast (doc/midcode_corners.txt);
+       its post script refuses a state with fewer than 43 CLK rises in its last 1 us
+       (tests/test_midcode_post.py: swapped and cleared states, a stopped clock give no figure).
    * - R2-3
      - CODE has no timing contract: 2047 -> 2048 with bit skew across the sampling edge can be
        latched as 4095 for a frame, raising FAST and a 25 mV glitch.
