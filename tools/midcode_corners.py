@@ -17,6 +17,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from crossings import commit    # the short commit, and whether the tree had uncommitted changes
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "midcode_corners"
 TABLE = ROOT / "doc" / "midcode_corners.txt"
@@ -52,13 +54,6 @@ def summary(figures):
     mean, sigma = statistics.fmean(have), statistics.stdev(have)
     low, high = mean - 3 * sigma, mean + 3 * sigma
     return len(have), misses, mean, sigma, low, high, misses == 0 and -LIMIT <= low and high <= LIMIT
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return (head or "no commit") + (" with uncommitted changes" if dirty else "")
 
 
 def table(results, stamps):
