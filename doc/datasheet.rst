@@ -201,6 +201,39 @@ The levels bench holds 0, 2048, 4095 and each corner's three worst codes of that
 transistors, each run started from the logic state and the network's node voltages a few us
 before the code's worst window, so the 2 us it measures hold the burst.
 
+Mismatch
+--------
+
+The midcode row (untrimmed mid-code error: the mean of the two static driver states, mean +- 3
+sigma of 30 fixed-seed samples, limit +-4 mV), drv and rcpole extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - mean +- 3 sigma
+     - run
+   * - tt
+     - -0.13 mV
+     - 0.23 mV
+     - -0.83 .. +0.56 mV
+     - CI run of commit fddbe16
+   * - slow
+     - -0.21 mV
+     - 0.24 mV
+     - -0.94 .. +0.52 mV
+     - make midcode-corners (doc/midcode_corners.txt, commits 21dec83 and 543c8c6)
+   * - fast
+     - -0.08 mV
+     - 0.22 mV
+     - -0.74 .. +0.58 mV
+     - make midcode-corners
+
+Every sample gave a figure. Each state starts from its own operating point (the flip-flops set,
+CLK running), so a sample takes about a minute.
+
 Clock loss
 ----------
 
