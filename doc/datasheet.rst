@@ -201,6 +201,20 @@ The levels bench holds 0, 2048, 4095 and each corner's three worst codes of that
 transistors, each run started from the logic state and the network's node voltages a few us
 before the code's worst window, so the 2 us it measures hold the burst.
 
+Crossings
+---------
+
+make crossings (tools/crossings.py, table doc/crossings.txt) runs each block's shortest bench at
+six crossings of the specification's ranges, outside CI, with drv and rcpole extracted: ss at 0 C
+and 1.71 V; ff at 100 C and 1.71 V; ss with R and C low; ff with R and C high; and the RC extremes
+x1.33 (R and C high, 100 C) and x0.747 (R and C low, 0 C). In the runs of commits 84689a4 to
+e768f85 (these differ only in docs and tools/midcode_corners.py) every row is met at every crossing
+except settle: function 1.43 mV worst (ss_rc_low), ripple 2.08 mV (codes 0 and 4095 only, RC
+x0.747), power 1.60 mW, pm_opamp 69.5 deg, pm_refbuf 59.9 deg, start-up 1.00, the clock-loss clear
+65-125 ns; settle 4.83 us at ss_cold, 4.25 us at ss_rc_low and 4.26 us at x0.747 (met at the other
+three, 2.54-3.50 us); with N3 = 12 and 20 frames it is 5.50 and 4.52 us at x1.33 and 3.14 and
+2.83 us at x0.747.
+
 Mismatch
 --------
 

@@ -39,15 +39,17 @@ two commands run on a clean clone).
        meets 4 us at every step moment: settle stays pending.
      - step bench at the three corners (settled start); make settle-sweep (tools/settle_sweep.py,
        N3 +- 4 at the five RC scales, eight step moments, ideal-part network); make crossings runs
-       the step bench with N3 +- 4 on transistors at the RC extremes (doc/crossings.txt).
+       the step bench with N3 +- 4 on transistors at the RC extremes (doc/crossings.txt, runs of
+       commit e768f85: 5.50 / 4.52 us at x1.33, 3.14 / 2.83 us at x0.747 for N3 = 12 / 20).
    * - DR3
      - The locked corners are not the RC extremes: res_high_po's temperature coefficient gives
        RC x1.33 and x0.747 at the crossings against x1.257 and x0.789 at the corners.
      - blocks settle and ripple at the crossings
      - Filter and fast-settle sized for 0.747-1.33 (DR2's analysis covers both ends).
      - make crossings (tools/crossings.toml: six crossing corners outside signoff/, each block's
-       shortest bench; table doc/crossings.txt); make sweep and make settle-sweep at x0.747 and
-       x1.33 on the ideal-part network.
+       shortest bench, the core extracted; table doc/crossings.txt, runs of commits 84689a4 to
+       e768f85: every row met at all six except settle, missed at three); make sweep and make
+       settle-sweep at x0.747 and x1.33 on the ideal-part network.
    * - DR4
      - With slot order 2,3,1,4,0,5 the odd-k pulses were off-centre: a data-dependent 10.4 ns
        delay, THD -75 to -79 dB.
