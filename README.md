@@ -51,6 +51,10 @@ refbuf, opamp and clkloss are not drawn), the logic acting through d_cosim; corn
 | core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | met (DRC, LVS, extraction and the layout fault pass) |
 | noise, thd, model_agree, inl (model); logic_bench, logic_reset, flow_* | | | | not built: pending |
 
+Outside CI, on the same circuit (doc/datasheet.rst): at the six crossings of `make crossings`
+every row is met except settle (4.25-4.83 us at three of them); the midcode samples at slow and
+fast give -0.94 .. +0.52 mV and -0.74 .. +0.58 mV (`make midcode-corners`).
+
 Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is open.
 
 ## Use
