@@ -3,9 +3,9 @@ power-up with no clock, on the whole circuit.
 
 A command bench, since the stop must fall where the logic's own sequence has slot 1 of a k = 4
 frame: in its folder the logic holds code 4095 from reset, its registers at the CLK fall in slot
-START_SLOT (13 us after reset: the window opened at reset is long shut) go to state.txt (loaded by
-rtl/cosim) and the ideal network's node voltages there to the deck's .ic (tools/settled_start.py,
-the corner's RC scale, as the step bench; nothing kept between runs). From that fall the bench's
+QUIET_SLOT of tools/settled_start.py (13 us after reset: the window opened at reset is long shut)
+go to state.txt (loaded by rtl/cosim) and the ideal network's node voltages there to the deck's
+.ic (the corner's RC scale, as the step bench; nothing kept between runs). From that fall the bench's
 CLK runs nclk periods and stops low after the first fall, at least RUN_SLOTS slots on, that
 captures a slot with PD high and ND low after a slot with both low (slot 1 of a k = 4 frame in the
 logic's trace); benches/clockloss_post.py checks that state again on the waveforms. The run ends
@@ -26,7 +26,7 @@ from measure import MeasureError, condition, ngspice, read_table, run, signoff_i
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 CODE = 4095
-START_SLOT = 623                # the CLK fall 13 us after the logic's reset, as the step bench
+START_SLOT = settled_start.QUIET_SLOT
 RUN_SLOTS = 72                  # CLK runs at least 1.5 us (144 edges) before it stops
 SEARCH = 600                    # slots of the logic's trace searched for the stop
 T_CLK = 1 / 48e6
@@ -66,8 +66,7 @@ def main(args):
     settled_start.link_logic(place, VVP)
     try:
         rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
-        params = settled_start.start(place, CODE, rc, vref, START_SLOT)
-        trace = settled_start.run_trace(place / "logic_trace.vvp", place, CODE, START_SLOT + SEARCH)
+        params, trace = settled_start.start(place, CODE, rc, vref, START_SLOT, after=SEARCH)
     except settled_start.StartError as error:
         raise MeasureError(str(error)) from None
     nclk = stop_slot(trace, START_SLOT + RUN_SLOTS, START_SLOT + SEARCH) - START_SLOT

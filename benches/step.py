@@ -28,7 +28,6 @@ from step_post import one_step  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 STEPS = (("up", 1536, 2560), ("down", 2560, 1536))
-START_SLOT = 623                # the CLK fall 13 us after the logic's reset: the window it opened is long shut
 T_STEP = 1e-6
 T_END = 13e-6
 
@@ -49,7 +48,7 @@ def simulate(folder, name, codea, codeb, header, netlist, rc, vref):
     place.mkdir(parents=True, exist_ok=True)
     settled_start.link_logic(place, VVP)
     try:
-        params = settled_start.start(place, codea, rc, vref, START_SLOT)
+        params = settled_start.start(place, codea, rc, vref, settled_start.QUIET_SLOT)
         ngspice(deck(codea, codeb, header, netlist, params), place, "step")
     except (MeasureError, settled_start.StartError) as error:
         raise MeasureError(f"step {name}: {error}") from None

@@ -84,6 +84,11 @@ class TestStart(unittest.TestCase):
             text = st.param_lines(p)
             self.assertIn(".param ic_xp=", text)
             self.assertEqual(text.count(".param"), 9)
+        with tempfile.TemporaryDirectory() as d:           # with a longer trace: the same state
+            p2, trace = st.start(d, 1536, 1.0, 0.9, 300, after=50)
+            self.assertEqual(p2, p)
+            self.assertEqual(len(trace), 300 + 1 + 50)
+            self.assertTrue((trace[:301] == tr[:, 0]).all())
 
     def test_burst_start_ends_on_the_window(self):
         with tempfile.TemporaryDirectory() as d:

@@ -20,6 +20,7 @@ rewrites the table)
 import concurrent.futures
 import csv
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -52,7 +53,6 @@ def build_variant(n3):
     parameter's default changed (so that the logic's trace of the settled start and the compiled
     logic for d_cosim both have it), benches/ and tools/ copied (their scripts find the folder as
     their root), cells/, doc/ and the drawn core linked; the logic compiled into its build/rtl."""
-    import shutil
     place = OUT / f"n3_{n3}"
     if place.exists():
         shutil.rmtree(place)
@@ -207,8 +207,9 @@ def main(args):
     n3 = default_n3()
     variants = [(n, corner) for n in (n3 - N3_STEP, n3 + N3_STEP) for corner in RC_EXTREMES
                 if corner in corners] if "step_n3" in benches else []
+    places = {n: build_variant(n) for n in sorted({n for n, _ in variants})}
     for n, corner in variants:
-        jobs.append(("step", corner, build_variant(n), f"step_n3_{n}.{corner}"))
+        jobs.append(("step", corner, places[n], f"step_n3_{n}.{corner}"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda job: run(*job), jobs))
     every = [(n, corner) for n in (n3 - N3_STEP, n3 + N3_STEP) for corner in RC_EXTREMES]

@@ -23,6 +23,8 @@ from ripple_sweep import WorstWindow
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_RC = {"tt": 1.0, "slow": 1.257, "fast": 0.789}     # the RC product at each sign-off corner
 SETTLE = 24e-6             # the ripple sweep's unmeasured start (tools/ripple_sweep.py)
+QUIET_SLOT = 623           # the CLK fall 13 us after reset, where the step and clockloss benches
+                           # start: the fast-settle window that reset opens is long shut
 MEASURE = 300e-6
 WINDOW = 2e-6
 
@@ -85,15 +87,16 @@ def worst_window(net, trace, code):
     return float(ww.best[0, 0]), float(ww.where[0, 0]) / samples
 
 
-def start(folder, code, rc, vref, slot):
+def start(folder, code, rc, vref, slot, after=0):
     """Dump the logic's state during `slot` (code held from reset) into folder/state.txt and
-    return the deck's .ic parameters at the CLK fall inside that slot."""
+    return the deck's .ic parameters at the CLK fall inside that slot; with after > 0, also the
+    logic's trace (from reset) up to `after` slots past `slot`: (parameters, trace)."""
     vvp = compile_trace(folder)
-    trace = run_trace(vvp, folder, code, slot + 1, dump_slot=slot)
+    trace = run_trace(vvp, folder, code, slot + 1 + after, dump_slot=slot)
     net = network(rc, vref)
     x = nw.state_at_fall(net, trace, net.start(nw.settled_state(net, code)), slot)
     pd, nd = int(trace[slot] >> 3) & 1, int(trace[slot] >> 2) & 1
-    return ic_params(x, pd, nd)
+    return (ic_params(x, pd, nd), trace) if after else ic_params(x, pd, nd)
 
 
 def ic_params(x, pd, nd):
