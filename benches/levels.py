@@ -40,8 +40,9 @@ WORST = 3                       # the corner's worst codes of doc/ripple_sweep.t
 TABLE = ROOT / "doc" / "ripple_sweep.txt"
 WORKERS = 6                     # ngspice runs at once, one thread each: every code of a corner together
 WINDOW = 2e-6
-HOLD = 14e-6                    # the last two 2 us windows and 10 us before: at 10 us the start kick
-                                # (the network .ic against the transistors, 2-3 mV) still moved the means 0.27 mV
+HOLD = 12e-6                    # the last two 2 us windows and 8 us before: the start's kick (the network
+                                # .ic against the transistors) moved the means' difference 0.083 mV at 10 us,
+                                # 0.032 mV at 12 us (CI run of fddbe16's waveforms; doc/failures.rst F15, F16)
 AGREE = 0.1e-3
 VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 

@@ -1,5 +1,5 @@
 meestep levels: DVFS levels held on the whole circuit, transistors with the logic acting
-* One held code a run (param code), from the code's settled state at a chosen moment (HOLD, 14 us,
+* One held code a run (param code), from the code's settled state at a chosen moment (HOLD, 12 us,
 * before the end of its worst 2 us ripple window in the ideal network): the logic's registers
 * saved then (+state= in the logic's model line, written by benches/levels.py) and an .ic of the
 * filter's nodes, the drivers' flip-flops and VR (benches/inc/settled.sp), RST_N high from time 0.

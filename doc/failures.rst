@@ -166,4 +166,6 @@ F16. The CI run of commit f3eb330 did not finish within CI's 7200 s.
     4095 and stops the clock at the first slot 1 of a k = 4 frame at least 1.5 us on (111 CPU-s at
     tt against 13 minutes); the settled start empties the clear's timers (its operating point had
     timer A full, the clear acting until the first CLK rise); .ci/run runs both configurations at
-    once.
+    once. The CI run of commit fddbe16 then took 1864 s. Its levels waveforms (14 us holds, the
+    timers emptied) show the settling check's quantity at 0.083 mV after 10 us and 0.032 mV after
+    12 us at worst (slow, code 4095; limit 0.1 mV): the holds are now 12 us.

@@ -110,7 +110,7 @@ class TestDecks(unittest.TestCase):
         self.assertNotRegex(text, r"(?m)^\.param vdd=1.8")
         self.assertIn('sim_args=["./meestep_cosim.vvp" "+state=./state.txt"]', text)
         self.assertIn(".param ic_vout=0.9", text)
-        self.assertIn("tran 1n 1.4e-05", text)
+        self.assertIn("tran 1n 1.2e-05", text)
         self.assertIn("XDUT vdda 0 vref clk rst_hold", text)
 
     def test_step_deck(self):
