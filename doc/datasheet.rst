@@ -138,8 +138,8 @@ Blocks
      - cells/clkloss.sp
      - two RC timers (240 kOhm of res_high_po, 0.5 pF MIM), one emptied by each CLK phase, and a
        NAND with RST_N into drv's clear: from the last CLK edge to P = N = 0 in 89.0 / 111.1 /
-       73.3 ns at tt / slow / fast (clockloss bench, CI run of commit fddbe16, drv and rcpole
-       extracted); no clear with CLK at 48 MHz (CLR_N at least 0.989 of VDDA)
+       73.3 ns at tt / slow / fast (clockloss bench, CI runs of commits fddbe16 and c5d2e0f,
+       drv and rcpole extracted); no clear with CLK at 48 MHz (CLR_N at least 0.989 of VDDA)
 
 Fast-settle
 -----------
@@ -233,7 +233,7 @@ sigma of 30 fixed-seed samples, limit +-4 mV), drv and rcpole extracted:
      - -0.13 mV
      - 0.23 mV
      - -0.83 .. +0.56 mV
-     - CI run of commit fddbe16
+     - CI runs of commits fddbe16 and c5d2e0f
    * - slow
      - -0.21 mV
      - 0.24 mV
@@ -257,10 +257,11 @@ both retiming flip-flops (P = N = 0, VOUT goes to VREF, the drivers draw no stat
 power-up without a clock ends cleared. Its bench (clockloss) and the project's rows are in
 signoff/meestep.toml: code 4095 from its settled state, the clock stopped low after the first fall
 at least 1.5 us on that captures slot 1 of a k = 4 frame (P high, N low: the state that would take
-VOUT towards 1.414 V). In the CI run of commit fddbe16 (drv and rcpole extracted), at tt / slow /
-fast: P and N both low 89.0 / 111.1 / 73.3 ns after the last edge (row: 167 ns, eight periods);
-VOUT rose 0.10 / 0.12 / 0.09 mV before the clear and went no lower than 0.895 V on its way to VREF;
-a power-up without a clock ended with P and N at most 1.9 mV and CLR_N cleared.
+VOUT towards 1.414 V). In the CI runs of commits fddbe16 and c5d2e0f (drv and rcpole extracted;
+the same figures in both), at tt / slow / fast: P and N both low 89.0 / 111.1 / 73.3 ns after the
+last edge (row: 167 ns, eight periods); VOUT rose 0.10 / 0.12 / 0.09 mV before the clear and went
+no lower than 0.895 V on its way to VREF; a power-up without a clock ended with P and N at most
+1.9 mV and CLR_N cleared.
 
 At that power-up (VDDA ramped in 0.1 us with VREF already present) VOUT rises to 1.65-1.73 V for
 about 3 us before it settles to VREF (0.81 V at 8 us, 0.87 V at 9.5 us), though P and N are held

@@ -95,7 +95,7 @@ two commands run on a clean clone).
        clock-loss clear, its own block cells/clkloss.sp between RST_N and drv's clear (two timers
        emptied by CLK high and CLK low, about four periods), so drv as drawn is unchanged.
      - clockloss bench of signoff/meestep.toml with the project's own rows (clock stopped at code
-       4095; power-up without a clock), at every corner (CI run of commit fddbe16: clear 89.0 /
+       4095; power-up without a clock), at every corner (CI run of commit c5d2e0f: clear 89.0 /
        111.1 / 73.3 ns at tt / slow / fast, every row met); make crossings at the six crossings.
    * - DR10
      - CI time was underestimated (about 900 us of whole-circuit transients); the levels holds
@@ -105,9 +105,9 @@ two commands run on a clean clone).
        2 us means agree within 0.1 mV; midcode starts each state from its own operating point
        (only the flip-flops and the clear's timers set), 3 us a state; clockloss starts settled
        and stops the clock 1.5-2 us later; the model bench will run one transistor step.
-     - CI wall time in each landing's closing note: 1864 s in the CI run of commit fddbe16 (the
+     - CI wall time in each landing's closing note: 1585 s in the CI run of commit c5d2e0f (the
        midcode states from their own operating point, clockloss from the settled start, reltol
-       1e-3 with KLU: doc/failures.rst F16).
+       1e-3 with KLU, levels holds of 12 us: doc/failures.rst F16).
    * - DR11
      - Fast-settle branches switched in the MFB alone cannot speed up the real pole: C0 sits
        behind R0, which is in rcpole. With R1, R2 and R3 switched (DC gain kept) the best
@@ -124,7 +124,7 @@ two commands run on a clean clone).
        five RC scales (make sweep, doc/ripple_sweep.txt); the levels bench holds 0, 2048, 4095 and
        the corner's three worst codes of that table, each started from the logic state (loaded
        by the d_cosim wrapper) and the network's node voltages a few us before its worst window.
-     - levels bench at every corner (row ripple; CI run of commit fddbe16, extracted core:
+     - levels bench at every corner (row ripple; CI run of commit c5d2e0f, extracted core:
        2.09 / 1.01 / 0.51 mV on the transistors against the network's 2.14 / 1.05 / 0.54 mV at
        fast / tt / slow, each corner's worst codes); make sweep (doc/ripple_sweep.txt, commit
        48b18eb).
@@ -135,7 +135,7 @@ two commands run on a clean clone).
      - The midcode bench's measurement refuses states that do not differ by 2 G VR = 1.03 V
        +- 30 mV, and the bench keeps CLK edges coming until the end of each state, now that the
        clock-loss clear is built.
-     - midcode bench (row midcode, 30 samples; CI run of commit fddbe16 at tt: -0.83 .. +0.56 mV,
+     - midcode bench (row midcode, 30 samples; CI run of commit c5d2e0f at tt: -0.83 .. +0.56 mV,
        every sample a figure); make midcode-corners at slow and fast (doc/midcode_corners.txt);
        its post script refuses a state with fewer than 43 CLK rises in its last 1 us
        (tests/test_midcode_post.py: swapped and cleared states, a stopped clock give no figure).

@@ -168,4 +168,5 @@ F16. The CI run of commit f3eb330 did not finish within CI's 7200 s.
     timer A full, the clear acting until the first CLK rise); .ci/run runs both configurations at
     once. The CI run of commit fddbe16 then took 1864 s. Its levels waveforms (14 us holds, the
     timers emptied) show the settling check's quantity at 0.083 mV after 10 us and 0.032 mV after
-    12 us at worst (slow, code 4095; limit 0.1 mV): the holds are now 12 us.
+    12 us at worst (slow, code 4095; limit 0.1 mV): the holds are now 12 us, and the CI run of
+    commit c5d2e0f took 1585 s with every levels run past its settling check.

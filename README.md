@@ -30,8 +30,8 @@ and simulated from its extraction.
 
 ## Results
 
-Figures from the CI run of commit fddbe16 (`.ci/run` on a clean clone with the shared folder
-beside it, empty HOME, 8 cores: 1864 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
+Figures from the CI run of commit c5d2e0f (`.ci/run` on a clean clone with the shared folder
+beside it, empty HOME, 8 cores: 1585 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
 pending list; SIGNOFF PASS for meestep_core): transistors with junction areas, drv and rcpole
 simulated from their extracted layout (signoff's tables say "on the schematic" because bias,
 refbuf, opamp and clkloss are not drawn), the logic acting through d_cosim; corners tt (1.8 V,
@@ -39,7 +39,7 @@ refbuf, opamp and clkloss are not drawn), the logic acting through d_cosim; corn
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 1.39 mV | slow, code 4095 (tt 0.97, fast 0.74) | met |
+| function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 1.41 mV | slow, code 4095 (tt 0.97, fast 0.74) | met |
 | settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us | tt (slow 3.27, fast 4.31) | **missed**, pending (out of reach with this exit, doc/failures.rst F8) |
 | ripple: peak-to-peak over the corner's worst 2 us windows | <= 3 mV | 2.09 mV | fast, code 1214 (tt 1.01, slow 0.51) | met; the ideal network's worst windows 2.14 / 1.05 / 0.54 mV at fast / tt / slow |
 | power: analog power from VDDA | <= 2.5 mW | 1.40 mW | tt, code 4095 | met |
@@ -72,7 +72,7 @@ The kit is sky130A under `$PDK_ROOT`.
 extraction, the core bench) and `signoff/meestep.toml` (every bench at every corner; tens of
 minutes). `.ci/run` builds everything from source (the logic and the layout), runs the tests, runs
 `signoff run` on each configuration in `signoff/` (both at once) and prints `signoff/pending`;
-about 31 minutes on 8 cores. Outside CI: `make layout`, `make blocks` (the block decks), `make
+about 27 minutes on 8 cores. Outside CI: `make layout`, `make blocks` (the block decks), `make
 sweep` (every code's worst ripple window on the ideal-part network), `make settle-sweep`, `make
 crossings` (the specification's crossings), `make midcode-corners` (the midcode samples at slow
 and fast), `make plots`.
