@@ -34,15 +34,10 @@ RF1 f1_s fast1 50
 VF0 f0_s 0 0
 RF0 f0_s fast0 50
 
-* the state: the drivers' flip-flops and pre-drivers (P side: master map = not PD, mbp = PD;
-* slave sap = not PD, qp = PD; pre-driver qap, qbp, qcp; N side the same with ND), the clear's
-* timers empty (CLR_N high); every other node takes the operating point
-.param pd0={state} nd0={1-state}
-.ic v(xdut.xdrv.map)={(1-pd0)*vdd} v(xdut.xdrv.mbp)={pd0*vdd} v(xdut.xdrv.sap)={(1-pd0)*vdd}
-.ic v(xdut.xdrv.qp)={pd0*vdd} v(xdut.xdrv.qap)={(1-pd0)*vdd} v(xdut.xdrv.qbp)={pd0*vdd} v(xdut.xdrv.qcp)={(1-pd0)*vdd}
-.ic v(xdut.xdrv.man)={(1-nd0)*vdd} v(xdut.xdrv.mbn)={nd0*vdd} v(xdut.xdrv.san)={(1-nd0)*vdd}
-.ic v(xdut.xdrv.qn)={nd0*vdd} v(xdut.xdrv.qan)={(1-nd0)*vdd} v(xdut.xdrv.qbn)={nd0*vdd} v(xdut.xdrv.qcn)={(1-nd0)*vdd}
-.ic v(xdut.xcl.ta)=0 v(xdut.xcl.tb)=0
+* the state: the drivers' flip-flops and pre-drivers, and the clear's timers empty (CLR_N high);
+* every other node takes the operating point
+.param ic_pd={state} ic_nd={1-state}
+.include $ROOT/benches/inc/drv_state.sp
 
 XDUT vdda 0 vref clk rst_n pd nd fast1 fast0 vout meestep
 CL vout 0 10p

@@ -170,3 +170,10 @@ F16. The CI run of commit f3eb330 did not finish within CI's 7200 s.
     timers emptied) show the settling check's quantity at 0.083 mV after 10 us and 0.032 mV after
     12 us at worst (slow, code 4095; limit 0.1 mV): the holds are now 12 us, and the CI run of
     commit c5d2e0f took 1585 s with every levels run past its settling check.
+
+F17. At a power-up with no clock and VREF already present (clockloss bench, XPU), VOUT rises to
+    1.65-1.73 V for about 3 us, though the clear holds P = N = 0 from 0.2 us (slow, development
+    run of the circuit of commit fddbe16: 1.65 V at 1.5-2 us, 0.81 V at 8 us).
+    Cause, likely but not yet shown by a run of its own: the filter's capacitors to VSSA start
+    empty and on the inverting side charge to the common mode only through the op-amp's output.
+    Fix: none built yet; signoff/pending (powerup_vout) lists it.
