@@ -13,6 +13,7 @@
 //          L frames unrecorded, then the N frame means of VOUT, one a line (a frame's mean is that
 //          of the 6 samples at its CLK rises)
 //   hold   +code=C +frames=N +lead=L (frames): C held; after L frames, N frame means of VOUT
+//   ripple +code=C +frames=N +lead=L: as hold, but VOUT at every CLK rise of the N frames
 //   inl    +frames=N +lead=L: code 0 for L frames, then every code from 1 to 4095, each held N
 //          frames, beside an ideal copy of the network (meestep_analog IDEAL) driven by the same
 //          logic; "code mean(VOUT) mean(VOUT - VOUT_ideal)" over each code's last N - 4 frames,
@@ -51,6 +52,7 @@ module meestep_model_bench;
 
     string  mode, out;
     int     fd;
+    longint rec_from = -1, rec_to = -1;             // ripple mode's recorded slots
 
     function automatic int need_int(input string name);
         int v;
@@ -153,6 +155,16 @@ module meestep_model_bench;
             ideal.settle_at(c0);
             until_frames(lead + n);
             for (int f = lead; f < lead + n; f++) $fwrite(fd, "%.12g\n", fv[f]);
+        end else if (mode == "ripple") begin
+            c0 = need_int("code");
+            n = need_int("frames");
+            lead = need_int("lead");
+            if (c0 < 0 || c0 > 4095 || n < 1 || lead < 0) $fatal(1, "meestep_model_bench: bad ripple run of %0d", c0);
+            code = 12'(c0);
+            model.u_analog.settle_at(c0);
+            rec_from = FIRST + 6 * lead;
+            rec_to = FIRST + 6 * (lead + n);
+            until_frames(lead + n);
         end else if (mode == "inl") begin
             with_ideal = 1'b1;
             n = need_int("frames");
@@ -185,6 +197,11 @@ module meestep_model_bench;
                  mode, $time, model.u_analog.slots, model.u_analog.builds);
         $finish;
     end
+
+    // ripple mode: every sample of slots rec_from .. rec_to - 1
+    always @(model.sampled)
+        if (mode == "ripple" && slot >= rec_from && slot < rec_to && rec_from >= 0)
+            $fwrite(fd, "%.12g\n", model.vout);
 
     // step mode: every sample from 2 us before the step
     real t_from = -1.0;
