@@ -141,7 +141,10 @@ module tb_meestep_model;
         live = 1'b1;
     endtask
 
+    int  n_mixed = 0;                  // rises that sampled neither 2047 nor 2048 (R2-3 case)
+    bit  mix_watch = 1'b0;
     always @(posedge clk) begin
+        if (mix_watch && code !== 12'd2047 && code !== 12'd2048) n_mixed++;
         if (live && rst_n === 1'b1) begin
             int n, c, y, f;
             r++;
@@ -454,12 +457,16 @@ module tb_meestep_model;
         code = 12'd2047;
         frames_wait(45);
         o0 = n_open;
+        mix_watch = 1'b1;
         for (int t = 0; t < 120; t++) begin
             skew_across((t % 2) ? 12'd2047 : 12'd2048);
             frames_wait(1 + t % 3);
-            #($unsigned($random(seed)) % (2 * HALF));
+            repeat ($unsigned($random(seed)) % 6) @(negedge clk);   // the skewed rise in any slot
         end
-        case_end("skew_2047_2048", (n_open != o0), $sformatf("; %0d fast windows opened", n_open - o0));
+        mix_watch = 1'b0;
+        case_end("skew_2047_2048", (n_open != o0) + (n_mixed < 60),
+                 $sformatf("; %0d rises sampled a mixture of the two codes; %0d fast windows opened",
+                           n_mixed, n_open - o0));
         // bits changed one at a time 1-2 clk apart: a value held at two rises on the way is a
         // code the input really held and is taken; the reference follows it
         case_start();
