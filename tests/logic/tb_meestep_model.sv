@@ -34,7 +34,7 @@ module tb_meestep_model;
     localparam int  HALF  = 10416;            // 48 MHz clk (20.832 ns)
     localparam int  E0    = 3;                // rise that opens frame 0 after RST_N rises
     localparam int  RB    = 256;              // ring buffers, rises and frames
-    localparam int  STEP  = 32, N3 = 16, N2 = 1, N1 = 20;   // the model's default parameters
+    localparam int  STEP  = 32, N3 = 16, N2 = 1, N1 = 20;   // the logic's parameters, as the model sets them
     localparam real VREF  = 0.9;              // the model's built-in reference, V
     localparam int  HOLD_EVERY = 3;           // frames each code is held in the sweep of every code
 
@@ -343,7 +343,7 @@ module tb_meestep_model;
     real vs_sum;
     int  vs_n, vs_nan;
     bit  vs_on = 1'b0;
-    always @(clk)                      // every half period: 12 samples a frame, equally spaced
+    always @(dut.sampled)              // the model's VOUT after its update at each clk rise
         if (vs_on) begin
             if (dut.vout != dut.vout) vs_nan++;
             else begin
@@ -362,7 +362,7 @@ module tb_meestep_model;
         vs_on = 1'b0;
         ideal = (2.0 / 3.0) * VREF * (1.0 + c / 4096.0);
         m = (vs_n > 0) ? vs_sum / vs_n : 0.0;
-        result($sformatf("vout_%0d", c), (vs_nan > 0 || vs_n != 384 || m - ideal > 0.010 || ideal - m > 0.010),
+        result($sformatf("vout_%0d", c), (vs_nan > 0 || vs_n != 192 || m - ideal > 0.010 || ideal - m > 0.010),
                $sformatf("mean VOUT %.4f V over 4 us after 20 us, ideal %.4f V, %0d samples, %0d NaN",
                          m, ideal, vs_n, vs_nan));
     endtask
@@ -371,8 +371,9 @@ module tb_meestep_model;
     initial begin
         int o0, r0, a0, s0, missing;
         for (int i = 0; i < 7; i++) y_seen[i] = 1'b0;
-        if (dut.STEP != STEP || dut.N3 != N3 || dut.N2 != N2 || dut.N1 != N1)
-            result("parameters", 1, "the model's STEP, N3, N2, N1 are not the bench's");
+        if (dut.u_logic.STEP != STEP || dut.u_logic.N3 != N3 || dut.u_logic.N2 != N2 ||
+            dut.u_logic.N1 != N1)
+            result("parameters", 1, "the logic's STEP, N3, N2, N1 are not the bench's");
 
         // power-up: inputs unknown, then driven, reset asserted; outputs 0 while it is low
         rst_n = 1'bx;
