@@ -57,7 +57,7 @@ module meestep_analog #(
     localparam longint T_FS = 20833333;                 // the CLK period (48 MHz) in fs
 
     // ------------------------------------------------------------------ parameters
-    localparam int NP = 67;
+    localparam int NP = 61;
     string pname [NP] = '{
         "vref", "cl", "rb_vr0", "rb_rout", "rb_lout", "rb_c",
         "ron_up_p", "ron_dn_p", "ron_up_n", "ron_dn_n",
@@ -69,8 +69,7 @@ module meestep_analog #(
         "r2_p_s0", "r2_p_s1", "r2_p_s2", "r2_p_s3", "r2_n_s0", "r2_n_s1", "r2_n_s2", "r2_n_s3",
         "r3_p_s0", "r3_p_s1", "r3_p_s2", "r3_p_s3", "r3_n_s0", "r3_n_s1", "r3_n_s2", "r3_n_s3",
         // read and kept for the record, not used by the equations
-        "oa_phase_gbw_deg", "rb_fit_err_pct", "noise_a_uv", "noise_b_uv", "noise_uv", "res_check",
-        "corner_temp", "corner_vdd", "spare_0", "spare_1", "spare_2", "spare_3"};
+        "oa_phase_gbw_deg", "rb_fit_err_pct", "noise_a_uv", "noise_b_uv", "noise_uv", "res_check"};
     // Typical values (the drawn core's and the cells' figures at tt): used when no file is named,
     // as in the logic bench, which judges the logic and only loosely VOUT.
     real pval [NP] = '{
@@ -83,7 +82,7 @@ module meestep_analog #(
         8400.0, 5600.0, 4200.0, 3360.0, 8400.0, 5600.0, 4200.0, 3360.0,
         3600.0, 2400.0, 1800.0, 1440.0, 3600.0, 2400.0, 1800.0, 1440.0,
         7200.0, 4800.0, 3600.0, 2880.0, 7200.0, 4800.0, 3600.0, 2880.0,
-        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+        0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
     localparam int NREQ = 55;                           // the first NREQ names must be in a file
 
     function automatic real p(input string name);
