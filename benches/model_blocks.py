@@ -29,15 +29,23 @@ cells/meestep.sp, as in every deck of the whole circuit (unless the netlist hold
              against rb_rout's chord), and the same fit with it: rb_lout_ac, rb_c_ac, rb_fit_err_ac_pct.
   noise(folder, header, netlist, vdd, vref) -> dict
     .noise at VOUT of the analog top (bias, refbuf, drv, rcpole, mfb with the op-amp, 10 pF, VREF
-    through 50 ohm) with clkloss taken out and drv's clear tied high, CLK held high (the master latch
-    passes PD and ND), the holding latch and pre-drivers set by .nodeset; V(P) and V(N) checked.
+    through 50 ohm, FAST = 0) with clkloss taken out and drv's clear input tied high, CLK held high
+    (the master latch passes PD and ND; the slave latch holds). Two passes a state: the operating
+    point with drv's P and N tied to their static levels (no latch; the bias block needs gmin
+    stepping), then the top with drv, a .nodeset at every node of that point and at drv's latches
+    and pre-drivers in the state: Newton converges from there, a run that falls back to gmin or
+    source stepping (which drops the nodesets) fails, and V(P), V(N) are checked.
     noise_a_uv (P at VR, N low), noise_b_uv (P low, N at VR), noise_uv = sqrt of their mean power,
-    each integrated over 1 Hz - 125 kHz; res_check = one res_high_po unit's .noise over 4kTR.
+    each integrated over 1 Hz - 125 kHz; vout_a, vout_b the static outputs (V); res_check = one
+    res_high_po unit's .noise over 4kTR (0.8 .. 1.25, else it fails).
     By group (information, ngspice's per-device totals over its sweep, 0.885 Hz - 125 kHz):
-    noise_{a,b}_{opamp,network,drv,refbuf,bias,other}_uv.
-    The noise decks select the sparse solver after the header (.option sparse: the last solver
-    option wins; ngspice-45 refuses .noise under KLU) and fail unless the log says it was used.
-    ngspice has no periodic noise analysis: this is the static circuit's noise, an estimate.
+    noise_{a,b}_{opamp,network,drv,refbuf,bias,other}_uv (network: rcpole and mfb without the
+    op-amp, resistors and fast-settle switches; other: the bench's 50 ohm resistors).
+    The noise decks select the sparse solver after the header (SOLVER: the last solver option
+    wins; ngspice-45 refuses .noise under KLU) and fail unless the log says it was used.
+    ngspice has no periodic noise analysis: this is the static circuit's noise, an estimate; in
+    a static state VR reaches one side alone, so its noise passes at the filter's gain, where at
+    mid-code P and N share VR in the same slots and much of it is common mode.
   write_params(path, params, made_by), read_params(path)
 
 Each deck runs in its own subfolder of folder, at most WORKERS ngspice runs at once, one thread
@@ -78,6 +86,10 @@ NOISE_START = BAND[1] / 10 ** (103 / NOISE_PPD)
 UNIT_RES = "sky130_fd_pr__res_high_po w=5.73 l=19.9"    # the filter's unit resistor (cells)
 NFET_DIODE_RB = ("sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
 NFET_DIODE_OA = ("sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74")
+
+# the noise decks' solver, after the header's options (the last solver option wins): ngspice-45
+# refuses .noise under KLU, which the models configuration's options select
+SOLVER = ".option sparse"
 
 CORE_KEYS = ("ron_up_p", "ron_dn_p", "ron_up_n", "ron_dn_n", "dly_r_p", "dly_f_p", "dly_r_n", "dly_f_n")
 
@@ -493,6 +505,7 @@ def core_deck(header, netlist, vdd, vref):
     return f"""* model_blocks core: drv and rcpole as signoff gives them, level 3 (P and N high in slots 0-2)
 * VR an ideal bench source at 4/3 vref; CLK, PD, ND through 50 ohm, 100 ps edges, PD and ND launched
 * on CLK rise and captured on CLK fall; XP and XN held at VR/2 (C0 is an AC short at the edges).
+* Steps of 20 ps at most: at the header's reltol 1e-3, 100 ps steps read the delays 17 ps long.
 {header}
 {netlist}
 .param T={t:.9g}
@@ -515,16 +528,16 @@ VXN xn 0 {vx:.9g}
 .control
 {CONTROL_HEAD}
 save v(clk) v(p) v(n) i(vip) i(vin)
-tran 20p {18 * t:.9g}
-* frame 2 (12 T to 18 T): high late in slot 2 (14 T - 14.4 T), low late in slot 5 (17 T - 17.4 T)
-meas tran vph avg v(p) from={14 * t:.9g} to={14.4 * t:.9g}
-meas tran iph avg i(vip) from={14 * t:.9g} to={14.4 * t:.9g}
-meas tran vpl avg v(p) from={17 * t:.9g} to={17.4 * t:.9g}
-meas tran ipl avg i(vip) from={17 * t:.9g} to={17.4 * t:.9g}
-meas tran vnh avg v(n) from={14 * t:.9g} to={14.4 * t:.9g}
-meas tran inh avg i(vin) from={14 * t:.9g} to={14.4 * t:.9g}
-meas tran vnl avg v(n) from={17 * t:.9g} to={17.4 * t:.9g}
-meas tran inl avg i(vin) from={17 * t:.9g} to={17.4 * t:.9g}
+tran 20p {12 * t:.9g}
+* frame 1 (6 T to 12 T): high late in slot 2 (8 T - 8.4 T), low late in slot 5 (11 T - 11.4 T)
+meas tran vph avg v(p) from={8 * t:.9g} to={8.4 * t:.9g}
+meas tran iph avg i(vip) from={8 * t:.9g} to={8.4 * t:.9g}
+meas tran vpl avg v(p) from={11 * t:.9g} to={11.4 * t:.9g}
+meas tran ipl avg i(vip) from={11 * t:.9g} to={11.4 * t:.9g}
+meas tran vnh avg v(n) from={8 * t:.9g} to={8.4 * t:.9g}
+meas tran inh avg i(vin) from={8 * t:.9g} to={8.4 * t:.9g}
+meas tran vnl avg v(n) from={11 * t:.9g} to={11.4 * t:.9g}
+meas tran inl avg i(vin) from={11 * t:.9g} to={11.4 * t:.9g}
 let ron_up_p = ({vr:.9g} - vph)/iph
 let ron_dn_p = vpl/(-ipl)
 let ron_up_n = ({vr:.9g} - vnh)/inh
@@ -533,11 +546,11 @@ print ron_up_p
 print ron_dn_p
 print ron_up_n
 print ron_dn_n
-* CLK fall at half swing (the first after 12 T captures slot 0: rise; the fourth, slot 3: fall)
-meas tran dly_r_p trig v(clk) val={vdd / 2:.9g} fall=1 td={12 * t:.9g} targ v(p) val={vr / 2:.9g} rise=1 td={12 * t:.9g}
-meas tran dly_f_p trig v(clk) val={vdd / 2:.9g} fall=4 td={12 * t:.9g} targ v(p) val={vr / 2:.9g} fall=1 td={12 * t:.9g}
-meas tran dly_r_n trig v(clk) val={vdd / 2:.9g} fall=1 td={12 * t:.9g} targ v(n) val={vr / 2:.9g} rise=1 td={12 * t:.9g}
-meas tran dly_f_n trig v(clk) val={vdd / 2:.9g} fall=4 td={12 * t:.9g} targ v(n) val={vr / 2:.9g} fall=1 td={12 * t:.9g}
+* CLK fall at half swing (the first after 6 T captures slot 0: rise; the fourth, slot 3: fall)
+meas tran dly_r_p trig v(clk) val={vdd / 2:.9g} fall=1 td={6 * t:.9g} targ v(p) val={vr / 2:.9g} rise=1 td={6 * t:.9g}
+meas tran dly_f_p trig v(clk) val={vdd / 2:.9g} fall=4 td={6 * t:.9g} targ v(p) val={vr / 2:.9g} fall=1 td={6 * t:.9g}
+meas tran dly_r_n trig v(clk) val={vdd / 2:.9g} fall=1 td={6 * t:.9g} targ v(n) val={vr / 2:.9g} rise=1 td={6 * t:.9g}
+meas tran dly_f_n trig v(clk) val={vdd / 2:.9g} fall=4 td={6 * t:.9g} targ v(n) val={vr / 2:.9g} fall=1 td={6 * t:.9g}
 print dly_r_p
 print dly_f_p
 print dly_r_n
@@ -590,8 +603,10 @@ def network_deck(header, netlist, mfb_net, vdd, vref):
                     names += [f"{v}_re", f"{v}_im"]
                 control.append(f"wrdata {kind}_{step}_s{s}.txt " + " ".join(names))
             control += [f"alter {_held(kind, s, step)} acmag=0" for s in STAGES]
+    saves = [f"save " + " ".join(f"i({_held(kind, s, n)})" for n in nodes)
+             for kind, nodes in (("rc", RC_NODES), ("mf", MF_NODES)) for s in STAGES]
     body = "\n".join(lines)
-    ctl = "\n".join(control)
+    ctl = "\n".join(saves + control)
     return f"""* model_blocks network: rcpole and mfb (op-amp line out) in each fast stage, every node held at
 * its mid-code level; an AC step of one node at a time, the holding sources' currents read
 {header}
@@ -757,13 +772,13 @@ wrdata zout.txt z_re z_im
 """
 
 
-def noise_deck(header, netlist, mfb, top, vdd, vref, state, sets, op_only=False, solver="sparse"):
+def noise_deck(header, netlist, mfb, top, vdd, vref, state, sets, op_only=False, solver=SOLVER):
     """The analog top (top: the text of meestep_nc, or of meestep_st for op_only) in state 'a' (PD
     high: P at VR, N low) or 'b' (the other), its nodes set by .nodeset to sets {node: V};
     op_only: the operating point's 'print all' alone, else .noise at VOUT. solver None leaves the
     header's solver."""
     pd, nd = (1, 0) if state == "a" else (0, 1)
-    solver_line = f".option {solver}" if solver else "* the header's solver"
+    solver_line = solver or "* the header's solver"
     name = re.match(r"(?i)\.subckt (\S+)", top)
     if not name:
         raise MeasureError("the top's text does not open with its .subckt line")
@@ -816,7 +831,7 @@ CL vout 0 10p
 def res_deck(header):
     return f"""* model_blocks res_check: one res_high_po unit, its .noise against 4kTR
 {header}
-.option sparse
+{SOLVER}
 XRU a 0 0 {UNIT_RES}
 IB 0 a dc 0 ac 1
 .control

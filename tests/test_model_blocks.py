@@ -431,6 +431,21 @@ class Runs(unittest.TestCase):
                 mb.run_decks(d, {"good": "* divider\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n",
                                  "bad": "* bad\nX1 a b nosuch\n.control\nop\n.endc\n.end\n"})
 
+    def test_sparse_after_klu_makes_noise(self):
+        # the same deck under a header that selects KLU: refused without the noise decks' solver
+        # line, and with it the thermal noise of 1 k || 1 k (4kT 500 ohm at 27 C, 2.878 nV/rtHz)
+        deck = ("* divider noise\n.temp 27\n.option reltol=1e-3 klu\n{solver}\nR1 a 0 1k\nR2 a b 1k\n"
+                "V1 b 0 dc 0 ac 1\n.control\nset numdgt=10\nnoise v(a) v1 lin 1 1k 1k\nsetplot noise1\n"
+                "let den = onoise_spectrum\nprint den\n.endc\n.end\n")
+        with tempfile.TemporaryDirectory() as d:
+            mb.ngspice(deck.format(solver=mb.SOLVER), Path(d) / "sparse", "sparse")
+            log = (Path(d) / "sparse" / "sparse.log").read_text()
+            mb._solver_used(log, "sparse")
+            den = mb.printed(log, ("den",))["den"]
+            self.assertAlmostEqual(den / math.sqrt(4 * K * 300.15 * 500), 1, delta=1e-3)
+            with self.assertRaises(MeasureError):
+                mb.ngspice(deck.format(solver="* none"), Path(d) / "klu", "klu")
+
     def test_solver_check(self):
         mb._solver_used("Using SPARSE 1.3 as Direct Linear Solver\n", "x")
         for log in ("Using KLU as Direct Linear Solver\n", "",
