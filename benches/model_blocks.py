@@ -505,7 +505,8 @@ def core_deck(header, netlist, vdd, vref):
     return f"""* model_blocks core: drv and rcpole as signoff gives them, level 3 (P and N high in slots 0-2)
 * VR an ideal bench source at 4/3 vref; CLK, PD, ND through 50 ohm, 100 ps edges, PD and ND launched
 * on CLK rise and captured on CLK fall; XP and XN held at VR/2 (C0 is an AC short at the edges).
-* Steps of 20 ps at most: at the header's reltol 1e-3, 100 ps steps read the delays 17 ps long.
+* Steps of 20 ps at most: at reltol 1e-3 (the models configuration's), 100 ps steps read the delays
+* 17 ps long at tt.
 {header}
 {netlist}
 .param T={t:.9g}
@@ -560,7 +561,7 @@ print dly_f_n
 """
 
 
-# the network's held nodes: rcpole's and mfb_net's, and which of them are supplies (AC ground)
+# the network's held nodes, in the port order of rcpole and mfb_net, and which are supplies (AC ground)
 RC_NODES = ("p", "n", "xp", "xn", "f1", "f0", "vdda", "vssa")
 MF_NODES = ("xp", "xn", "vref", "vout", "f1", "f0", "vdda", "vssa", "a", "b", "inn", "inp")
 SUPPLIES = ("f1", "f0", "vdda", "vssa")
@@ -585,8 +586,8 @@ def network_deck(header, netlist, mfb_net, vdd, vref):
         rc_level["f1"] = mf_level["f1"] = f1 * vdd
         rc_level["f0"] = mf_level["f0"] = f0 * vdd
         lines.append(f"* stage {s}: FAST[1:0] = {f1}{f0}")
-        lines.append(f"XRC{s} " + " ".join(f"rc{s}_{n}" for n in ("p", "n", "xp", "xn", "f1", "f0", "vdda", "vssa")) + " rcpole")
-        lines.append(f"XMF{s} " + " ".join(f"mf{s}_{n}" for n in ("xp", "xn", "vref", "vout", "f1", "f0", "vdda", "vssa", "a", "b", "inn", "inp")) + " mfb_net")
+        lines.append(f"XRC{s} " + " ".join(f"rc{s}_{n}" for n in RC_NODES) + " rcpole")       # in port order
+        lines.append(f"XMF{s} " + " ".join(f"mf{s}_{n}" for n in MF_NODES) + " mfb_net")
         lines += [f"{_held('rc', s, n)} rc{s}_{n} 0 dc {rc_level[n]:.9g} ac 0" for n in RC_NODES]
         lines += [f"{_held('mf', s, n)} mf{s}_{n} 0 dc {mf_level[n]:.9g} ac 0" for n in MF_NODES]
     control = []
@@ -988,7 +989,8 @@ def noise(folder, header, netlist, vdd, vref):
 
 def main(args):
     if len(args) != 1:
-        raise MeasureError("usage: python3 benches/model_blocks.py FOLDER (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VREF set)")
+        raise MeasureError("usage: python3 benches/model_blocks.py FOLDER "
+                           "(SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VREF set)")
     from measure import condition
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in os.environ:

@@ -3,7 +3,6 @@ functions on typed-in known answers tight enough to catch a factor of 2 or a swa
 synthetic network whose every resistor and capacitor is known, and missing or garbled ngspice
 output, which must fail."""
 
-import cmath
 import math
 import sys
 import tempfile
