@@ -8,8 +8,9 @@
 // Drivers (drv): each retiming flip-flop takes PD (ND) at the CLK fall; its output switches
 // dly_r_p / dly_f_p (dly_r_n / dly_f_n) later for a rise / fall. P high joins VR to XP through
 // ron_up_p + R0, P low joins VSSA through ron_dn_p + R0 (N likewise). RST_N low clears both at once.
-// Reference buffer (refbuf): VR on its decoupling rb_c, fed through the loop's output impedance
-// rb_rout + s rb_lout from rb_vr0; the drivers draw their current from VR.
+// Reference buffer (refbuf): VR on its decoupling rb_c_ac, fed through the loop's output impedance
+// rb_rac + s rb_lout_ac from rb_vr0 (the small-signal fit of the refbuf's output impedance); the
+// drivers draw their current from VR.
 // Network (rcpole, mfb): R0-C0 a side, the balanced MFB (R1, C1, R2, C2, R3), every resistor as
 // measured in each FAST stage. Op-amp: one pole (oa_a0, oa_gbw) behind oa_rout into cl.
 //
@@ -23,8 +24,8 @@
 //   C2p dINP/dt = g2p (B - INP)                                (C2p's other plate on VREF)
 //   dVI/dt      = wu (INP - INN) - (wu/A0) (VI - VREF),        wu = 2 pi oa_gbw
 //   cl dVOUT/dt + C2n d(VOUT - INN)/dt = (VI - VOUT)/oa_rout + g3n (A - VOUT)
-//   rb_c dVR/dt = IRB - gp0 (VR - XP) [P high] - gn0 (VR - XN) [N high]
-//   rb_lout dIRB/dt = RB_VR0 - VR - rb_rout IRB
+//   rb_c_ac dVR/dt = IRB - gp0 (VR - XP) [P high] - gn0 (VR - XN) [N high]
+//   rb_lout_ac dIRB/dt = RB_VR0 - VR - rb_rac IRB
 // with gp0 = 1/(ron_up_p + r0_p) or 1/(ron_dn_p + r0_p) as P is high or low (and N alike).
 // Written M dx/dt = -K x + E u for each of the 16 configurations {FAST, P, N}: dx/dt = Ac x + Bc u.
 //
@@ -57,9 +58,9 @@ module meestep_analog #(
     localparam longint T_FS = 20833333;                 // the CLK period (48 MHz) in fs
 
     // ------------------------------------------------------------------ parameters
-    localparam int NP = 61;
+    localparam int NP = 58;
     string pname [NP] = '{
-        "vref", "cl", "rb_vr0", "rb_rout", "rb_lout", "rb_c",
+        "vref", "cl", "rb_vr0", "rb_rac", "rb_lout_ac", "rb_c_ac",
         "ron_up_p", "ron_dn_p", "ron_up_n", "ron_dn_n",
         "dly_r_p", "dly_f_p", "dly_r_n", "dly_f_n",
         "oa_a0", "oa_gbw", "oa_rout",
@@ -69,20 +70,20 @@ module meestep_analog #(
         "r2_p_s0", "r2_p_s1", "r2_p_s2", "r2_p_s3", "r2_n_s0", "r2_n_s1", "r2_n_s2", "r2_n_s3",
         "r3_p_s0", "r3_p_s1", "r3_p_s2", "r3_p_s3", "r3_n_s0", "r3_n_s1", "r3_n_s2", "r3_n_s3",
         // read and kept for the record, not used by the equations
-        "oa_phase_gbw_deg", "rb_fit_err_pct", "noise_a_uv", "noise_b_uv", "noise_uv", "res_check"};
+        "oa_phase_gbw_deg", "rb_fit_err_ac_pct", "noise_uv"};
     // Typical values (the drawn core's and the cells' figures at tt): used when no file is named,
     // as in the logic bench, which judges the logic and only loosely VOUT.
     real pval [NP] = '{
-        0.9, 10.05e-12, 1.2, 2.0, 40e-9, 1.07e-9,
+        0.9, 10.05e-12, 1.2, 17.4, 138e-9, 1.06e-9,
         43.8, 42.8, 43.8, 42.8,
         670e-12, 745e-12, 666e-12, 741e-12,
-        2600.0, 12.8e6, 300.0,
+        2617.0, 12.48e6, 754.0,
         431e-12, 431e-12, 506e-12, 506e-12, 69.1e-12, 69.1e-12,
         8400.0, 5600.0, 4200.0, 3360.0, 8400.0, 5600.0, 4200.0, 3360.0,
         8400.0, 5600.0, 4200.0, 3360.0, 8400.0, 5600.0, 4200.0, 3360.0,
         3600.0, 2400.0, 1800.0, 1440.0, 3600.0, 2400.0, 1800.0, 1440.0,
         7200.0, 4800.0, 3600.0, 2880.0, 7200.0, 4800.0, 3600.0, 2880.0,
-        0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+        0.0, 0.0, 0.0};
     localparam int NREQ = 55;                           // the first NREQ names must be in a file
 
     function automatic real p(input string name);
@@ -106,15 +107,12 @@ module meestep_analog #(
             if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
             code = $sscanf(line, "%s %f", name, value);
             if (code != 2) $fatal(1, "meestep_analog: %s line %0d is not 'name value': %s", path, n, line);
-            begin : find
-                for (int i = 0; i < NP; i++)
-                    if (pname[i] == name) begin
-                        pval[i] = value;
-                        seen[i] = 1'b1;
-                        disable find;
-                    end
-                $fatal(1, "meestep_analog: %s line %0d: unknown parameter %s", path, n, name);
-            end
+            for (int i = 0; i < NP; i++)           // a name the model does not use stays in the
+                if (pname[i] == name) begin           // file for the record
+                    if (seen[i]) $fatal(1, "meestep_analog: %s gives %s twice", path, name);
+                    pval[i] = value;
+                    seen[i] = 1'b1;
+                end
         end
         $fclose(fd);
         for (int i = 0; i < NREQ; i++)
@@ -221,7 +219,7 @@ module meestep_analog #(
             m[IRB][IRB] = 1.0;
             kk[IRB][IRB] = 1.0 / 1e-9;
         end else begin
-            m[VR][VR] = p("rb_c");
+            m[VR][VR] = p("rb_c_ac");
             kk[VR][IRB] = -1.0;
             if (ph) begin
                 kk[VR][VR] += gp0;
@@ -231,8 +229,8 @@ module meestep_analog #(
                 kk[VR][VR] += gn0;
                 kk[VR][XN] -= gn0;
             end
-            m[IRB][IRB] = p("rb_lout");
-            kk[IRB][IRB] = p("rb_rout");
+            m[IRB][IRB] = p("rb_lout_ac");
+            kk[IRB][IRB] = p("rb_rac");
             kk[IRB][VR] = 1.0;
             e[IRB][1] = 1.0;
         end
