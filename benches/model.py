@@ -57,6 +57,10 @@ FS_FRAME = 8e6
 TONE_FRAMES, TONE_CYCLES, TONE_LEAD = 32768, 41, 400
 HOLD_FRAMES, HOLD_LEAD = 16384, 160
 INL_FRAMES, INL_LEAD = 16, 160
+# what the circuit benches put round the IP (benches/inc/sources.sp, cells/meestep.sp): VREF's source
+# resistance and the pin's wire load, and VOUT's load (10 pF and the wire load of cells/mfb.sp)
+SUB = 8                        # the step's VOUT samples a slot (the transistors' last exit can lie inside one)
+BENCH = {"r_vref": 50.0, "c_vref": 50e-15, "cl": 10.05e-12}
 
 
 def compile_model(folder):
@@ -89,7 +93,7 @@ def run_model(folder, vvp, params, mode, out, **args):
 def model_step(folder, vvp, params):
     """settle time (s) of the model's step, on the transistor run's time axis."""
     path = run_model(folder, vvp, params, "step", "model_step.txt", codea=CODEA, codeb=CODEB,
-                     tstep=f"{T_START + step.T_STEP:.9e}", tend=f"{T_START + step.T_END:.9e}")
+                     tstep=f"{T_START + step.T_STEP:.9e}", tend=f"{T_START + step.T_END:.9e}", model_sub=SUB)
     t, v = mp.read_columns(path, 2)
     table = {"time": list(t - T_START), "v(vout)": list(v)}
     settle, moved = one_step(table, step.T_STEP, table["time"][-1])     # its last rise before T_END
@@ -146,13 +150,14 @@ def main(args):
         raise MeasureError(str(error)) from None
     header, netlist = signoff_inputs(VVP)
     vdd, vref = condition("vdd"), condition("vref")
+    BENCH["vref"] = vref
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         tran = pool.submit(tran_step, folder, header, netlist, rc, vref)
         blocks = model_blocks.characterise(folder / "blocks", header, netlist, vdd, vref)
         noise = model_blocks.noise(folder / "noise", header, netlist, vdd, vref)
         params = folder / "model_params.txt"
-        model_blocks.write_params(params, {**blocks, **noise, "vref": vref, "cl": 10.05e-12})
+        model_blocks.write_params(params, {**blocks, **noise, **BENCH})
         vvp = compile_model(folder)
         fig = model_figures(folder, vvp, params, vref)
         fig["settle_tran_us"] = tran.result() * 1e6

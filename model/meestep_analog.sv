@@ -9,35 +9,39 @@
 // dly_r_p / dly_f_p (dly_r_n / dly_f_n) later for a rise / fall. P high joins VR to XP through
 // ron_up_p + R0, P low joins VSSA through ron_dn_p + R0 (N likewise). RST_N low clears both at once.
 // Reference buffer (refbuf): VR on its decoupling rb_c_ac, fed through the loop's output impedance
-// rb_rac + s rb_lout_ac from rb_vr0 (the small-signal fit of the refbuf's output impedance); the
-// drivers draw their current from VR.
+// rb_rac + s rb_lout_ac (the small-signal fit of the refbuf's output impedance) towards
+// (rb_vr0 / vref) VREF; the drivers draw their current from VR.
 // Network (rcpole, mfb): R0-C0 a side, the balanced MFB (R1, C1, R2, C2, R3), every resistor as
 // measured in each FAST stage. Op-amp: one pole (oa_a0, oa_gbw) behind oa_rout into cl.
+// VREF: the pin, fed by the bench's source through r_vref (50 ohm, c_vref on the pin), loaded by
+// the mirror side (the op-amp's and the refbuf's inputs are gates).
 //
-// State x = [XN A INN XP B INP VI VOUT VR IRB] (node voltages to VSSA; VI the op-amp's internal
-// voltage, IRB the buffer's current), inputs u = [VREF RB_VR0]:
+// State x = [XN A INN XP B INP VI VOUT VR IRB VF] (node voltages to VSSA; VI the op-amp's internal
+// voltage, IRB the buffer's current, VF the VREF pin), input u = VS (the bench's VREF source):
 //   C0n dXN/dt  = gn0 (SN - XN) + g1n (A - XN)                 SN = VR (N high) or 0
 //   C1n dA/dt   = g1n (XN - A) + g2n (INN - A) + g3n (VOUT - A)
 //   C2n d(INN - VOUT)/dt = g2n (A - INN)
 //   C0p dXP/dt  = gp0 (SP - XP) + g1p (B - XP)                 SP = VR (P high) or 0
-//   C1p dB/dt   = g1p (XP - B) + g2p (INP - B) + g3p (VREF - B)
-//   C2p dINP/dt = g2p (B - INP)                                (C2p's other plate on VREF)
-//   dVI/dt      = wu (INP - INN) - (wu/A0) (VI - VREF),        wu = 2 pi oa_gbw
+//   C1p dB/dt   = g1p (XP - B) + g2p (INP - B) + g3p (VF - B)
+//   C2p d(INP - VF)/dt = g2p (B - INP)
+//   dVI/dt      = wu (INP - INN) - (wu/A0) (VI - VF),          wu = 2 pi oa_gbw
 //   cl dVOUT/dt + C2n d(VOUT - INN)/dt = (VI - VOUT)/oa_rout + g3n (A - VOUT)
 //   rb_c_ac dVR/dt = IRB - gp0 (VR - XP) [P high] - gn0 (VR - XN) [N high]
-//   rb_lout_ac dIRB/dt = RB_VR0 - VR - rb_rac IRB
+//   rb_lout_ac dIRB/dt = (rb_vr0 / vref) VF - VR - rb_rac IRB
+//   c_vref dVF/dt + C2p d(VF - INP)/dt = (VS - VF)/r_vref + g3p (B - VF)
 // with gp0 = 1/(ron_up_p + r0_p) or 1/(ron_dn_p + r0_p) as P is high or low (and N alike).
 // Written M dx/dt = -K x + E u for each of the 16 configurations {FAST, P, N}: dx/dt = Ac x + Bc u.
 //
-// Exact discretisation: between two events (a CLK edge, a P or N switching, a FAST change) the
-// configuration and u are constant, so x(t + h) = Phi(h) x(t) + Gam(h) u with
-// [Phi Gam] = the top rows of exp([[Ac h, Bc h], [0, 0]]). The pair is computed once for each
-// configuration and interval h met (the intervals within a slot repeat) and kept.
-// VOUT is sampled at every CLK rise and fall (vout, and the event `sampled`).
+// Exact discretisation: while the configuration holds, x(t + h) = Phi(h) x(t) + Gam(h) u with
+// [Phi Gam] = the top rows of exp([[Ac h, Bc h], [0, 0]]). In a slot (CLK rise to rise) FAST holds
+// and each driver switches at most once, its delay after the CLK fall, so a slot is one map made
+// of at most three such pieces, set by {FAST, P and N at the slot's start and end}: each made once
+// and kept. A slot that is not so (the first half slot, a clear) goes piece by piece.
+// VOUT is sampled at every CLK rise (vout, and the event `sampled`).
 //
-// IDEAL = 1 gives the same network with ideal drivers: VR held at rb_vr0, each side's Ron the
-// mean of its up and down values, and every switching delay their mean: a network whose mean
-// output is exactly linear in the mean drive. benches/model.py's INL measurement subtracts it.
+// IDEAL = 1 gives the same network with ideal drivers: VR held at (rb_vr0 / vref) VS, each side's
+// Ron the mean of its up and down values, and every switching delay their mean: a network whose
+// mean output is exactly linear in the mean drive. benches/model.py's INL measurement subtracts it.
 `default_nettype none
 
 module meestep_analog #(
@@ -50,17 +54,18 @@ module meestep_analog #(
     input wire       nd,
     input wire [1:0] fast
 );
-    localparam int NS = 10, NU = 2, NA = NS + NU;      // states, inputs, augmented size
-    localparam int XN = 0, A = 1, INN = 2, XP = 3, B = 4, INP = 5, VI = 6, VO = 7, VR = 8, IRB = 9;
+    localparam int NS = 11, NU = 1, NA = NS + NU;      // states, inputs, augmented size
+    localparam int XN = 0, A = 1, INN = 2, XP = 3, B = 4, INP = 5, VI = 6, VO = 7, VR = 8, IRB = 9, VF = 10;
     localparam int NCFG = 16;                           // {fast[1:0], P, N}
-    localparam int KMAX = 24;                           // intervals kept a configuration
+    localparam int KMAX = 48;                           // intervals kept a configuration
+    localparam int MSUB = 16;                           // samples a slot, at most
     localparam real PI = 3.14159265358979;
     localparam longint T_FS = 20833333;                 // the CLK period (48 MHz) in fs
 
     // ------------------------------------------------------------------ parameters
-    localparam int NP = 58;
+    localparam int NP = 60;
     string pname [NP] = '{
-        "vref", "cl", "rb_vr0", "rb_rac", "rb_lout_ac", "rb_c_ac",
+        "vref", "r_vref", "c_vref", "cl", "rb_vr0", "rb_rac", "rb_lout_ac", "rb_c_ac",
         "ron_up_p", "ron_dn_p", "ron_up_n", "ron_dn_n",
         "dly_r_p", "dly_f_p", "dly_r_n", "dly_f_n",
         "oa_a0", "oa_gbw", "oa_rout",
@@ -74,7 +79,7 @@ module meestep_analog #(
     // Typical values (the drawn core's and the cells' figures at tt): used when no file is named,
     // as in the logic bench, which judges the logic and only loosely VOUT.
     real pval [NP] = '{
-        0.9, 10.05e-12, 1.2, 17.4, 138e-9, 1.06e-9,
+        0.9, 50.0, 0.1e-12, 10.05e-12, 1.2, 17.4, 138e-9, 1.06e-9,
         43.8, 42.8, 43.8, 42.8,
         670e-12, 745e-12, 666e-12, 741e-12,
         2617.0, 12.48e6, 754.0,
@@ -84,7 +89,7 @@ module meestep_analog #(
         3600.0, 2400.0, 1800.0, 1440.0, 3600.0, 2400.0, 1800.0, 1440.0,
         7200.0, 4800.0, 3600.0, 2880.0, 7200.0, 4800.0, 3600.0, 2880.0,
         0.0, 0.0, 0.0};
-    localparam int NREQ = 55;                           // the first NREQ names must be in a file
+    localparam int NREQ = 57;                           // the first NREQ names must be in a file
 
     function automatic real p(input string name);
         for (int i = 0; i < NP; i++)
@@ -147,7 +152,7 @@ module meestep_analog #(
     task automatic build(input int cfg);
         int s;
         bit ph, nh;
-        real gp0, gn0, g1p, g2p, g3p, g1n, g2n, g3n, wu, a0, ronp, ronn;
+        real gp0, gn0, g1p, g2p, g3p, g1n, g2n, g3n, wu, a0, ronp, ronn, kvr;
         s  = cfg >> 2;
         ph = cfg[1];
         nh = cfg[0];
@@ -167,6 +172,7 @@ module meestep_analog #(
         g2n = 1.0 / r_of("r2", "n", s);
         g3n = 1.0 / r_of("r3", "n", s);
         wu  = 2.0 * PI * p("oa_gbw");
+        kvr = p("rb_vr0") / p("vref");
         a0  = p("oa_a0");
         for (int i = 0; i < NS; i++) begin
             for (int j = 0; j < NS; j++) begin
@@ -194,14 +200,15 @@ module meestep_analog #(
         m[B][B] = p("c1_p");
         branch(B, INP, g2p);
         m[INP][INP] = p("c2_p");
+        m[INP][VF] = -p("c2_p");
         kk[B][B] += g3p;                                // R3 to VREF
-        e[B][0] = g3p;
+        kk[B][VF] -= g3p;
         // the op-amp and its output node
         m[VI][VI] = 1.0;
         kk[VI][INP] = -wu;
         kk[VI][INN] = wu;
         kk[VI][VI] = wu / a0;
-        e[VI][0] = wu / a0;
+        kk[VI][VF] = -wu / a0;
         m[VO][VO] = p("cl") + p("c2_n");
         m[VO][INN] = -p("c2_n");
         kk[VO][VO] = g3n + 1.0 / p("oa_rout");
@@ -211,11 +218,11 @@ module meestep_analog #(
         if (IDEAL) begin
             m[VR][VR] = 1.0;
             kk[VR][VR] = 1.0 / 1e-9;                     // follows RB_VR0 within 1 ns
-            e[VR][1] = 1.0 / 1e-9;
+            e[VR][0] = kvr / 1e-9;
             if (ph) kk[XP][VR] = 0.0;
             if (nh) kk[XN][VR] = 0.0;
-            if (ph) e[XP][1] = gp0;                      // the drivers see RB_VR0 itself
-            if (nh) e[XN][1] = gn0;
+            if (ph) e[XP][0] = gp0 * kvr;                // the drivers see RB_VR0 itself
+            if (nh) e[XN][0] = gn0 * kvr;
             m[IRB][IRB] = 1.0;
             kk[IRB][IRB] = 1.0 / 1e-9;
         end else begin
@@ -232,8 +239,14 @@ module meestep_analog #(
             m[IRB][IRB] = p("rb_lout_ac");
             kk[IRB][IRB] = p("rb_rac");
             kk[IRB][VR] = 1.0;
-            e[IRB][1] = 1.0;
+            kk[IRB][VF] = -kvr;                        // the buffer's target, (rb_vr0/vref) VREF
         end
+        // VREF: the bench's source through r_vref, loaded by the mirror side's R3 and C2
+        m[VF][VF] = p("c_vref") + p("c2_p");
+        m[VF][INP] = -p("c2_p");
+        kk[VF][VF] = 1.0 / p("r_vref") + g3p;
+        kk[VF][B] = -g3p;
+        e[VF][0] = 1.0 / p("r_vref");
         for (int i = 0; i < NS; i++)
             for (int j = 0; j < NS; j++) inv_in[i][j] = m[i][j];
         invert();
@@ -352,6 +365,15 @@ module meestep_analog #(
     real    d_rp, d_fp, d_rn, d_fn;  // the drivers' delays (s)
     longint dl_rp, dl_fp, dl_rn, dl_fn; // the same in fs
     longint slots = 0, builds = 0;
+    // Samples a slot (plusarg +model_sub=N, 1 to 16; 1 by default): at each CLK rise the slot just
+    // ended is given at N times, sub_t[m] = its start + m T / N, as sub_v[m] (m < n_sub), and the
+    // event slot_done follows. A slot that goes piece by piece gives only its start (n_sub = 1).
+    int     nsub = 1;
+    int     n_sub = 0;
+    real    sub_v [MSUB];
+    longint sub_t [MSUB];
+    real    xp [NS];
+    event   slot_done;
 
     // the switchings since t_last: absolute time (fs), side (0 P, 1 N), new level
     longint ev_t [8];
@@ -389,6 +411,7 @@ module meestep_analog #(
     // the slot maps (below), kept once made
     real cg [64 * NS * NA];
     bit  cg_ok [64];
+    real cr [64 * MSUB * NA];             // VOUT's row at the slot's sample times m T / nsub
 
     // x = Phi x + Gam u with the pair at offset o of array pg (w = 0) or cg (w = 1)
     task automatic apply(input int base, input bit w);
@@ -398,11 +421,11 @@ module meestep_analog #(
             if (w)
                 xn[i] = cg[o] * x[0] + cg[o + 1] * x[1] + cg[o + 2] * x[2] + cg[o + 3] * x[3]
                       + cg[o + 4] * x[4] + cg[o + 5] * x[5] + cg[o + 6] * x[6] + cg[o + 7] * x[7]
-                      + cg[o + 8] * x[8] + cg[o + 9] * x[9] + cg[o + 10] * u[0] + cg[o + 11] * u[1];
+                      + cg[o + 8] * x[8] + cg[o + 9] * x[9] + cg[o + 10] * x[10] + cg[o + 11] * u[0];
             else
                 xn[i] = pg[o] * x[0] + pg[o + 1] * x[1] + pg[o + 2] * x[2] + pg[o + 3] * x[3]
                       + pg[o + 4] * x[4] + pg[o + 5] * x[5] + pg[o + 6] * x[6] + pg[o + 7] * x[7]
-                      + pg[o + 8] * x[8] + pg[o + 9] * x[9] + pg[o + 10] * u[0] + pg[o + 11] * u[1];
+                      + pg[o + 8] * x[8] + pg[o + 9] * x[9] + pg[o + 10] * x[10] + pg[o + 11] * u[0];
         end
         for (int i = 0; i < NS; i++) x[i] = xn[i];
     endtask
@@ -444,6 +467,22 @@ module meestep_analog #(
             nn = (a >= tn) ? n1 : n0;
             if (b > a) begin
                 cfg = {f[1:0], pp, nn};
+                // VOUT's row at the slot's sample times inside this piece (nsub > 1)
+                for (int m = 1; m < nsub; m++) begin
+                    longint tau;
+                    tau = m * T_FS / nsub;
+                    if (tau >= a && tau < b) begin
+                        if (tau > a) begin
+                            piece(cfg, tau - a, o);
+                            for (int j = 0; j < NA; j++) begin
+                                cr[(sig * MSUB + m) * NA + j] = 0.0;
+                                for (int k = 0; k < NA; k++)
+                                    cr[(sig * MSUB + m) * NA + j] += pg[o + VO * NA + k] * ec[k][j];
+                            end
+                        end else
+                            for (int j = 0; j < NA; j++) cr[(sig * MSUB + m) * NA + j] = ec[VO][j];
+                    end
+                end
                 piece(cfg, b - a, o);
                 load_aug(o);
                 for (int i = 0; i < NA; i++)
@@ -499,10 +538,23 @@ module meestep_analog #(
                 n1 = ev_val[i];
             end
         end
+        for (int i = 0; i < NS; i++) xp[i] = x[i];
+        sub_v[0] = x[VO];
+        sub_t[0] = t_last;
+        n_sub = 1;
         if (plain) begin
             sig = {fast_s, sw_p, sw_n, p1, n1};
             if (!cg_ok[sig]) slot_map(sig);
             apply(sig * NS * NA, 1'b1);
+            for (int m = 1; m < nsub; m++) begin
+                int o;
+                o = (sig * MSUB + m) * NA;
+                sub_v[m] = cr[o] * xp[0] + cr[o + 1] * xp[1] + cr[o + 2] * xp[2] + cr[o + 3] * xp[3]
+                         + cr[o + 4] * xp[4] + cr[o + 5] * xp[5] + cr[o + 6] * xp[6] + cr[o + 7] * xp[7]
+                         + cr[o + 8] * xp[8] + cr[o + 9] * xp[9] + cr[o + 10] * xp[10] + cr[o + 11] * u[0];
+                sub_t[m] = t_last + m * T_FS / nsub;
+            end
+            n_sub = nsub;
         end else if (h > 0) begin
             at = t_last;
             for (int i = 0; i < first; i++) begin
@@ -532,6 +584,7 @@ module meestep_analog #(
         vout = x[VO];
         vr = x[VR];
         slots++;
+        ->slot_done;
     endtask
 
     // The settled state of a held code: the network's DC solution with each driver high for its
@@ -552,7 +605,7 @@ module meestep_analog #(
             build(st);
             for (int i = 0; i < NS; i++) begin
                 for (int j = 0; j < NS; j++) kav[i][j] += w * kk[i][j];
-                eu[i] += w * (e[i][0] * u[0] + e[i][1] * u[1]);
+                eu[i] += w * e[i][0] * u[0];
             end
         end
         for (int i = 0; i < NS; i++)
@@ -571,8 +624,9 @@ module meestep_analog #(
     initial begin
         string path;
         if ($value$plusargs("model_params=%s", path)) read_params(path);
+        if ($value$plusargs("model_sub=%d", nsub) && (nsub < 1 || nsub > MSUB))
+            $fatal(1, "meestep_analog: +model_sub=%0d is outside 1 .. %0d", nsub, MSUB);
         u[0] = p("vref");
-        u[1] = p("rb_vr0");
         if (IDEAL) begin
             d_rp = 0.25 * (p("dly_r_p") + p("dly_f_p") + p("dly_r_n") + p("dly_f_n"));
             d_fp = d_rp;

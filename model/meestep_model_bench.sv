@@ -7,13 +7,13 @@
 //
 // Plusargs: +model_params=FILE (the parameters), +out=FILE (what the run writes), +mode=:
 //   step   +codea=A +codeb=B +tstep=S (s, the change) +tend=E (s): every VOUT sample from
-//          TSTEP - 2 us to TEND, "time_s vout_v" a line
+//          TSTEP - 2 us to TEND, "time_s vout_v" a line (+model_sub=N: N samples a slot)
 //   tone   +frames=N +cycles=M +lead=L: CODE = round(2048 + 1024 sin(2 pi M (f - L) / N)) from
 //          frame f on (set at the fall in slot 3 of the frame; -6 dBFS, M cycles in N frames);
 //          L frames unrecorded, then the N frame means of VOUT, one a line (a frame's mean is that
 //          of the 6 samples at its CLK rises)
 //   hold   +code=C +frames=N +lead=L (frames): C held; after L frames, N frame means of VOUT
-//   ripple +code=C +frames=N +lead=L: as hold, but VOUT at every CLK rise of the N frames
+//   ripple +code=C +frames=N +lead=L: as hold, but every VOUT sample of the N frames (+model_sub=N a slot)
 //   inl    +frames=N +lead=L: code 0 for L frames, then every code from 1 to 4095, each held N
 //          frames, beside an ideal copy of the network (meestep_analog IDEAL) driven by the same
 //          logic; "code mean(VOUT) mean(VOUT - VOUT_ideal)" over each code's last N - 4 frames,
@@ -164,7 +164,7 @@ module meestep_model_bench;
             model.u_analog.settle_at(c0);
             rec_from = FIRST + 6 * lead;
             rec_to = FIRST + 6 * (lead + n);
-            until_frames(lead + n);
+            until_frames(lead + n + 1);                 // the last slot ends in the frame after
         end else if (mode == "inl") begin
             with_ideal = 1'b1;
             n = need_int("frames");
@@ -199,16 +199,21 @@ module meestep_model_bench;
     end
 
     // ripple mode: every sample of slots rec_from .. rec_to - 1
-    always @(model.sampled)
-        if (mode == "ripple" && slot >= rec_from && slot < rec_to && rec_from >= 0)
-            $fwrite(fd, "%.12g\n", model.vout);
+    always @(model.u_analog.slot_done)
+        // the slot that just ended, counted as `slot` counts (its first update ends the half slot
+        // before rise 0)
+        if (mode == "ripple" && rec_from >= 0 && model.u_analog.slots - 2 >= rec_from
+            && model.u_analog.slots - 2 < rec_to)
+            for (int m = 0; m < model.u_analog.n_sub; m++) $fwrite(fd, "%.12g\n", model.u_analog.sub_v[m]);
 
-    // step mode: every sample from 2 us before the step
+    // step mode: every sample from 2 us before the step (+model_sub=N: N a slot)
     real t_from = -1.0;
     initial if ($value$plusargs("tstep=%f", t_from)) t_from -= 2e-6;
-    always @(model.sampled)
-        if (mode == "step" && t_from >= 0.0 && $realtime * 1e-15 >= t_from)
-            $fwrite(fd, "%.9e %.12g\n", $realtime * 1e-15, model.vout);
+    always @(model.u_analog.slot_done)
+        if (mode == "step" && t_from >= 0.0)
+            for (int m = 0; m < model.u_analog.n_sub; m++)
+                if (model.u_analog.sub_t[m] * 1e-15 >= t_from)
+                    $fwrite(fd, "%.9e %.12g\n", model.u_analog.sub_t[m] * 1e-15, model.u_analog.sub_v[m]);
 endmodule
 
 `default_nettype wire
