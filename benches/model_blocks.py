@@ -623,6 +623,58 @@ op
 """
 
 
+# The fast-settle switches' charge: each FAST bit's edge, rise and fall, with every node of rcpole
+# and mfb held at one level (so that no resistor carries a current): the charge into each node's
+# holding source over the edge's window. Nodes as the model's states (P and N, the drivers' side,
+# are left out: their charge goes into the drivers).
+Q_NODES = ("xn", "a", "inn", "vout", "xp", "b", "inp", "vref")
+Q_EDGES = (("f0r", 20e-9), ("f0f", 70e-9), ("f1r", 120e-9), ("f1f", 170e-9))
+Q_WINDOW = (-1e-9, 40e-9)
+
+
+def charge_deck(header, netlist, mfb_net, vdd, vref):
+    vq = (3 / 7 * (4 / 3 * vref) / 2 + vref) / (10 / 7)     # the op-amp's inputs at mid-code
+    (t0r, t0f, t1r, t1f) = (t for _, t in Q_EDGES)
+    edge = 100e-12
+    lines = [
+        f"XRQ p n xp xn f1 f0 vdda 0 rcpole",
+        f"XMQ xp xn vref vout f1 f0 vdda 0 a b inn inp mfb_net",
+        f"VQDDA vdda 0 {vdd}",
+        f"VQF0 f0 0 pwl(0 0 {t0r:g} 0 {t0r + edge:g} {vdd} {t0f:g} {vdd} {t0f + edge:g} 0)",
+        f"VQF1 f1 0 pwl(0 0 {t1r:g} 0 {t1r + edge:g} {vdd} {t1f:g} {vdd} {t1f + edge:g} 0)",
+        f"VQP p 0 {vq:.9g}",
+        f"VQN n 0 {vq:.9g}",
+    ]
+    lines += [f"VQ_{n} {n} 0 {vq:.9g}" for n in Q_NODES]
+    meas = [f"meas tran q_{e}_{n} integ i(vq_{n}) from={t + Q_WINDOW[0]:g} to={t + Q_WINDOW[1]:g}"
+            for e, t in Q_EDGES for n in Q_NODES]
+    prints = [f"print " + " ".join(f"q_{e}_{n}" for n in Q_NODES) for e, _ in Q_EDGES]
+    body = "\n".join(lines)
+    return f"""* model_blocks charge: the fast-settle switches' charge at each FAST bit's edge (rcpole and mfb,
+* op-amp line out, every node held at the op-amp's mid-code input level)
+{header}
+{netlist}
+{mfb_net}
+{body}
+.control
+{CONTROL_HEAD}
+save {" ".join(f"i(vq_{n})" for n in Q_NODES)}
+tran 5p {Q_EDGES[-1][1] + Q_WINDOW[1] + 5e-9:g} 0 20p
+{chr(10).join(meas)}
+{chr(10).join(prints)}
+.endc
+.end
+"""
+
+
+def charge_figures(log):
+    """{q_<edge>_<node>: C} from charge_deck's log, each within 10 pC (a switch's whole gate charge
+    is some tens of fC)."""
+    names = [f"q_{e}_{n}" for e, _ in Q_EDGES for n in Q_NODES]
+    got = printed(log, names)
+    return {k: in_range(k, v, -10e-12, 10e-12, "C") for k, v in got.items()}
+
+
 def _row(table, names, f):
     """{name: complex} at grid frequency f from a table with NAME_re, NAME_im columns."""
     freq = table["time"]
@@ -877,7 +929,8 @@ def characterise(folder, header, netlist, vdd, vref):
     decks = {"core": core_deck(header, netlist, vdd, vref),
              "network": network_deck(header, netlist, mfb_net, vdd, vref),
              "opamp": opamp_deck(header, netlist, vdd, vref),
-             "refbuf": refbuf_deck(header, netlist, vdd, vref)}
+             "refbuf": refbuf_deck(header, netlist, vdd, vref),
+             "charge": charge_deck(header, netlist, mfb_net, vdd, vref)}
     logs = run_decks(folder, decks)
     out = {}
     # core
@@ -887,8 +940,9 @@ def characterise(folder, header, netlist, vdd, vref):
             out[key] = in_range(key, core[key], 1.0, 2e3, "ohm")
         else:
             out[key] = in_range(key, core[key], 10e-12, 5e-9, "s")
-    # network
+    # network, and the fast-settle switches' charge
     out.update(network_figures(folder / "network"))
+    out.update(charge_figures(logs["charge"]))
     # op-amp
     op = printed(logs["opamp"], ("oa_out", "oa_in", "oa_ib"))
     if abs(op["oa_out"] - op["oa_in"]) > 0.05:

@@ -12,7 +12,8 @@
 // rb_rac + s rb_lout_ac (the small-signal fit of the refbuf's output impedance) towards
 // (rb_vr0 / vref) VREF; the drivers draw their current from VR.
 // Network (rcpole, mfb): R0-C0 a side, the balanced MFB (R1, C1, R2, C2, R3), every resistor as
-// measured in each FAST stage. Op-amp: one pole (oa_a0, oa_gbw) behind oa_rout into cl.
+// measured in each FAST stage; at each FAST bit's edge its switches put their charge on the nodes
+// (q_f<bit><r|f>_<node>). Op-amp: one pole (oa_a0, oa_gbw) behind oa_rout into cl.
 // VREF: the pin, fed by the bench's source through r_vref (50 ohm, c_vref on the pin), loaded by
 // the mirror side (the op-amp's and the refbuf's inputs are gates).
 //
@@ -63,7 +64,7 @@ module meestep_analog #(
     localparam longint T_FS = 20833333;                 // the CLK period (48 MHz) in fs
 
     // ------------------------------------------------------------------ parameters
-    localparam int NP = 60;
+    localparam int NP = 92;
     string pname [NP] = '{
         "vref", "r_vref", "c_vref", "cl", "rb_vr0", "rb_rac", "rb_lout_ac", "rb_c_ac",
         "ron_up_p", "ron_dn_p", "ron_up_n", "ron_dn_n",
@@ -74,6 +75,10 @@ module meestep_analog #(
         "r1_p_s0", "r1_p_s1", "r1_p_s2", "r1_p_s3", "r1_n_s0", "r1_n_s1", "r1_n_s2", "r1_n_s3",
         "r2_p_s0", "r2_p_s1", "r2_p_s2", "r2_p_s3", "r2_n_s0", "r2_n_s1", "r2_n_s2", "r2_n_s3",
         "r3_p_s0", "r3_p_s1", "r3_p_s2", "r3_p_s3", "r3_n_s0", "r3_n_s1", "r3_n_s2", "r3_n_s3",
+        "q_f0r_xn", "q_f0r_a", "q_f0r_inn", "q_f0r_vout", "q_f0r_xp", "q_f0r_b", "q_f0r_inp", "q_f0r_vref",
+        "q_f0f_xn", "q_f0f_a", "q_f0f_inn", "q_f0f_vout", "q_f0f_xp", "q_f0f_b", "q_f0f_inp", "q_f0f_vref",
+        "q_f1r_xn", "q_f1r_a", "q_f1r_inn", "q_f1r_vout", "q_f1r_xp", "q_f1r_b", "q_f1r_inp", "q_f1r_vref",
+        "q_f1f_xn", "q_f1f_a", "q_f1f_inn", "q_f1f_vout", "q_f1f_xp", "q_f1f_b", "q_f1f_inp", "q_f1f_vref",
         // read and kept for the record, not used by the equations
         "oa_phase_gbw_deg", "rb_fit_err_ac_pct", "noise_uv"};
     // Typical values (the drawn core's and the cells' figures at tt): used when no file is named,
@@ -88,8 +93,12 @@ module meestep_analog #(
         8400.0, 5600.0, 4200.0, 3360.0, 8400.0, 5600.0, 4200.0, 3360.0,
         3600.0, 2400.0, 1800.0, 1440.0, 3600.0, 2400.0, 1800.0, 1440.0,
         7200.0, 4800.0, 3600.0, 2880.0, 7200.0, 4800.0, 3600.0, 2880.0,
+        46.69e-15, 200.07e-15, 18.46e-15, 7.04e-15, 46.28e-15, 200.07e-15, 18.46e-15, 7.04e-15,
+        -51.36e-15, -245.08e-15, 7.32e-15, 3.51e-15, -50.96e-15, -245.08e-15, 7.32e-15, 3.51e-15,
+        98.97e-15, 387.76e-15, 40.73e-15, 18.3e-15, 99.32e-15, 387.76e-15, 40.73e-15, 18.3e-15,
+        -115.85e-15, -489.9e-15, 14.28e-15, 7.32e-15, -116.25e-15, -489.9e-15, 14.28e-15, 7.32e-15,
         0.0, 0.0, 0.0};
-    localparam int NREQ = 57;                           // the first NREQ names must be in a file
+    localparam int NREQ = 89;                           // the first NREQ names must be in a file
 
     function automatic real p(input string name);
         for (int i = 0; i < NP; i++)
@@ -408,6 +417,12 @@ module meestep_analog #(
         base = (cfg * KMAX + k) * NS * NA;
     endtask
 
+    // the nodes that take the fast-settle switches' charge, and M^-1
+    localparam int NQ = 8;
+    string qname [NQ] = '{"xn", "a", "inn", "vout", "xp", "b", "inp", "vref"};
+    int    qnode [NQ] = '{XN, A, INN, VO, XP, B, INP, VF};
+    real   minv [NS][NS];
+
     // the slot maps (below), kept once made
     real cg [64 * NS * NA];
     bit  cg_ok [64];
@@ -650,16 +665,31 @@ module meestep_analog #(
             nkept[c] = 0;
             build(c);
         end
+        for (int i = 0; i < NS; i++)
+            for (int j = 0; j < NS; j++) inv_in[i][j] = m[i][j];
+        invert();
+        for (int i = 0; i < NS; i++)
+            for (int j = 0; j < NS; j++) minv[i][j] = inv_out[i][j];
         settle_at(2048);                                 // the reset state's output, VREF
     end
 
     // CLK rise: the slot just ended is advanced, VOUT sampled; FAST for the next slot is taken
     // after the logic's registers have moved (a FAST that changes between rises, as the clear
     // makes it, counts from the next rise)
-    always @(posedge clk) if (run) begin
+    always @(posedge clk) if (run) begin : rise
+        logic [1:0] f;
         slot_end();
         ->sampled;
-        #1 fast_s = (fast === 2'b00 || fast === 2'b01 || fast === 2'b10 || fast === 2'b11) ? fast : 2'd0;
+        #1 f = (fast === 2'b00 || fast === 2'b01 || fast === 2'b10 || fast === 2'b11) ? fast : 2'd0;
+        // the switches' charge as FAST changes: each bit's edge puts its charge on the nodes,
+        // dx = M^-1 q (M: the capacitances, the same in every configuration)
+        for (int b = 0; b < 2; b++)
+            if (f[b] != fast_s[b]) begin
+                for (int i = 0; i < NS; i++)
+                    for (int k = 0; k < NQ; k++)
+                        x[i] += minv[i][qnode[k]] * p($sformatf("q_f%0d%s_%s", b, f[b] ? "r" : "f", qname[k]));
+            end
+        fast_s = f;
     end
 
     // CLK fall: the flip-flops take PD and ND (unless cleared); each output follows its delay later
