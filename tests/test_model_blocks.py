@@ -352,6 +352,39 @@ vdda#branch = -1.0e-03
                 mb.in_range("x", bad, 1, 10)
 
 
+class Charge(unittest.TestCase):
+    def log(self, scale=1.0, skip=None):
+        lines = []
+        for e, _ in mb.Q_EDGES:
+            for k, n in enumerate(mb.Q_NODES):
+                name = f"q_{e}_{n}"
+                if name != skip:
+                    # the measure's own line (with its window) and the print's
+                    lines.append(f"{name:<20}=  {scale * (k + 1) * 1e-15:.6e} from= 1.9e-08 to= 6e-08")
+                    lines.append(f"{name} = {scale * (k + 1) * 1e-15:.6e}")
+        return "\n".join(lines) + "\n"
+
+    def test_known_answer(self):
+        got = mb.charge_figures(self.log())
+        self.assertEqual(len(got), 32)
+        self.assertAlmostEqual(got["q_f0r_xn"], 1e-15)
+        self.assertAlmostEqual(got["q_f1f_vref"], 8e-15)              # the 8th node, not the 1st
+        got = mb.charge_figures(self.log(-1.0))
+        self.assertAlmostEqual(got["q_f0f_a"], -2e-15)                # the sign stays
+
+    def test_missing_or_absurd_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.charge_figures(self.log(skip="q_f1r_inp"))
+        with self.assertRaises(MeasureError):
+            mb.charge_figures(self.log(1e4))                         # tens of pC: not a switch's charge
+
+    def test_deck_names_every_edge_and_node(self):
+        deck = mb.charge_deck("* header", "* cells", "* mfb_net", 1.8, 0.9)
+        for e, _ in mb.Q_EDGES:
+            for n in mb.Q_NODES:
+                self.assertIn(f"meas tran q_{e}_{n} integ i(vq_{n})", deck)
+
+
 class Params(unittest.TestCase):
     def test_round_trip(self):
         params = {"r0_p_s0": 8399.54123456, "dly_r_p": 6.70876e-10, "oa_phase_gbw_deg": -101.0}
