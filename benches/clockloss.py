@@ -10,10 +10,14 @@ CLK runs nclk periods and stops low after the first fall, at least RUN_SLOTS slo
 captures a slot with PD high and ND low after a slot with both low (slot 1 of a k = 4 frame in the
 logic's trace); benches/clockloss_post.py checks that state again on the waveforms. The run ends
 AFTER past the stop. The figures are clockloss_post.py's.
+XDUT is meestep_probe, a copy of cells/meestep.sp written into the run's folder in which a 0 V
+source Vidrv joins the refbuf's VR (and its wire load) to drv's VR port, so that the drivers'
+current from VR is read at a port whatever the extracted drv names its devices.
 Usage: python3 benches/clockloss.py   (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +47,19 @@ def stop_slot(trace, first, last):
     raise MeasureError(f"no slot 1 of a k = 4 frame between slots {first} and {last} of the logic's trace")
 
 
+def probe_meestep(text):
+    """meestep -> meestep_probe: drv's VR port moves to vr_drv, and Vidrv joins VR to it (its
+    current, from VR into the drivers, is positive); each edit must apply exactly once."""
+    text, n = re.subn(r"(?im)^(Xdrv VDDA VSSA )VR( .* drv)[ \t]*$", r"\1vr_drv\2\nVidrv VR vr_drv 0", text)
+    if n != 1:
+        raise MeasureError(f"cells/meestep.sp: {n} drv instances Xdrv with VR third, not one")
+    text, n = re.subn(r"(?im)^\.subckt meestep ", ".subckt meestep_probe ", text)
+    text, m = re.subn(r"(?im)^\.ends meestep\b.*$", ".ends meestep_probe", text)
+    if n != 1 or m != 1:
+        raise MeasureError("cells/meestep.sp: not one .subckt meestep ... .ends meestep")
+    return text
+
+
 def deck(nclk, t_end, header, netlist, params):
     """benches/clockloss.sp with signoff's header and cells, the settled start and nclk."""
     try:
@@ -63,6 +80,7 @@ def main(args):
     vref, vdd = condition("vref"), condition("vdd")
     place = Path(os.environ.get("SIGNOFF_DIR", ".")) / "clockloss"
     place.mkdir(parents=True, exist_ok=True)
+    (place / "meestep_probe.sp").write_text(probe_meestep((ROOT / "cells" / "meestep.sp").read_text()))
     settled_start.link_logic(place, VVP)
     try:
         rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])

@@ -8,6 +8,9 @@ last, P high and N low (slot 1), as only a k = 4 frame has; else no figure stand
   clear_ns      from the last CLK edge until P and N are both below VR/10 and stay there
   run_clr_min   the lowest CLR_N (clkloss's output) over VDDA from 0.1 us to the stop: the clear
                 must not act while CLK runs
+  idrv_ua       the drivers' current from VR (i(v.xdut.vidrv), the 0 V source between the refbuf's
+                VR and drv's VR port; out of VR into the drivers positive), mean of the last 1 us
+  idrv_run_ua   the same, mean of the last 1 us before the stop (the clock running), for reference
   vout_stop     VOUT at the stop
   vout_max, vout_min   VOUT's extremes from the stop to the end
   vout_rise_mv  vout_max - vout_stop: how far the frozen state moved VOUT up before the clear
@@ -22,15 +25,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, read_table, run, value_at  # noqa: E402
+from measure import MeasureError, condition, read_table, run, value_at, window_mean  # noqa: E402
 
-COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)",
+IDRV = "i(v.xdut.vidrv)"
+COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)", IDRV,
            "v(xpu.p)", "v(xpu.n)", "v(xpu.vr)", "v(xpu.clr_n)", "v(voutp)"]
 SETTLE = 2e-9            # after a CLK fall, the time for P and N to take the captured state
 LOW, HIGH = 0.1, 0.9     # of VR: a driver output low, high
 EDGES_MIN = 100          # the clock ran: at least this many edges before it stopped
 AFTER = 2e-6             # the record must run at least this long past the stop
-WINDOW = 1e-6
+WINDOW = 1e-6            # the means of the drivers' current; XPU's P and N at the end
 RUN_FROM = 0.1e-6        # reset is over and the clock has run
 
 
@@ -86,6 +90,10 @@ def figures(table, vdd, vref):
     running = [v for x, v in zip(t, table["v(xdut.clr_n)"]) if RUN_FROM <= x <= t_stop]
     if not running:
         raise MeasureError(f"the clock stopped before {RUN_FROM * 1e6:g} us")
+    if t_stop - WINDOW < RUN_FROM:
+        raise MeasureError(f"the clock ran {t_stop * 1e6:.3g} us, too short for a {WINDOW * 1e6:g} us mean from {RUN_FROM * 1e6:g} us")
+    if end - WINDOW < t_stop + clear:
+        raise MeasureError(f"the clear came {clear * 1e9:.4g} ns after the stop, inside the last {WINDOW * 1e6:g} us")
     vr_end = table["v(xpu.vr)"][-1]
     if abs(vr_end - 4 / 3 * vref) > 0.05 * 4 / 3 * vref:
         raise MeasureError(f"XPU's VR ends at {vr_end:.3f} V, not (4/3) VREF = {4 / 3 * vref:.3f} V: it did not power up")
@@ -93,6 +101,8 @@ def figures(table, vdd, vref):
     return {
         "clear_ns": clear * 1e9,
         "run_clr_min": min(running) / vdd,
+        "idrv_ua": window_mean(t, table[IDRV], end - WINDOW, end) * 1e6,
+        "idrv_run_ua": window_mean(t, table[IDRV], t_stop - WINDOW, t_stop) * 1e6,
         "vout_stop": vout_stop,
         "vout_max": max(vout),
         "vout_min": min(vout),
