@@ -50,14 +50,14 @@ def stop_slot(trace, first, last):
 def probe_meestep(text):
     """meestep -> meestep_probe: drv's VR port moves to vr_drv, and Vidrv joins VR to it (its
     current, from VR into the drivers, is positive); each edit must apply exactly once."""
-    text, n = re.subn(r"(?im)^(Xdrv VDDA VSSA )VR( .* drv)[ \t]*$", r"\1vr_drv\2\nVidrv VR vr_drv 0", text)
+    text, n = re.subn(r"(?im)^(X\S+ \S+ \S+ )VR((?: \S+)* drv)[ \t]*$", r"\1vr_drv\2\nVidrv VR vr_drv 0", text)
     if n != 1:
-        raise MeasureError(f"cells/meestep.sp: {n} drv instances Xdrv with VR third, not one")
+        raise MeasureError(f"cells/meestep.sp: {n} drv instances with VR third, not one")
     text, n = re.subn(r"(?im)^\.subckt meestep ", ".subckt meestep_probe ", text)
     text, m = re.subn(r"(?im)^\.ends meestep\b.*$", ".ends meestep_probe", text)
     if n != 1 or m != 1:
         raise MeasureError("cells/meestep.sp: not one .subckt meestep ... .ends meestep")
-    return text
+    return "* written by benches/clockloss.py: cells/meestep.sp with Vidrv between VR and drv's VR port\n" + text
 
 
 def deck(nclk, t_end, header, netlist, params):

@@ -1,6 +1,7 @@
 """Tests of benches/clockloss_post.py: known answers on a made record (a clock that stops after the
 fall that captures slot 1 of a k = 4 frame, P cleared a known time later), the higher of two
-signals in both orders, and wrong or missing inputs, which must give no figure."""
+signals in both orders, the drivers' current with its sign and its windows, and wrong or missing
+inputs, which must give no figure; and benches/clockloss.py's probe copy of the analog top."""
 
 import math
 import os
@@ -12,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import clockloss  # noqa: E402
 import clockloss_post as post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -56,6 +58,9 @@ class Record:
             "v(xdut.vr)": lambda t: 1.2,
             "v(xdut.clr_n)": lambda t: 0.0 if t < 30e-9 or t >= self.t_stop + clear else 1.8,
             "v(vout)": lambda t: 1.201 if t <= self.t_stop else ramp(t, self.t_stop, t_end, 1.201, 0.85),
+            # out of VR into the drivers: 30 uA while the clock runs, 2 uA until 1.5 us after the
+            # stop, 0.25 uA after
+            "i(v.xdut.vidrv)": lambda t: 30e-6 if t < self.t_stop else (2e-6 if t < self.t_stop + 1.5e-6 else 0.25e-6),
             "v(xpu.p)": lambda t: ramp(t, 0.1e-6, 0.2e-6, 0.6, 0.003),
             "v(xpu.n)": lambda t: ramp(t, 0.1e-6, 0.2e-6, 0.3, 0.002),
             "v(xpu.vr)": lambda t: ramp(t, 0, 0.5e-6, 0.5, 1.2),
@@ -64,7 +69,7 @@ class Record:
         }
         self.clear = clear
         self.t_end = t_end
-        self.kinks = [1.4e-6]
+        self.kinks = [1.4e-6, self.t_stop + 1.5e-6]
 
     def times(self):
         points = {i * 10e-9 for i in range(int(self.t_end / 10e-9) + 1)}
@@ -109,6 +114,29 @@ class ClocklossPost(unittest.TestCase):
         self.assertAlmostEqual(found["pu_clr_n"], 0.0, places=9)
         self.assertAlmostEqual(found["pu_vout_max"], 1.5, places=6)
         self.assertAlmostEqual(found["pu_vout_end"], 0.9, places=6)
+        self.assertAlmostEqual(found["idrv_ua"], 0.25, places=6)
+        self.assertAlmostEqual(found["idrv_run_ua"], 30.0, delta=0.002)   # the step at the stop, on a 0.05 ns grid
+
+    def test_drivers_current_windows_and_sign(self):
+        # 2 uA until 0.5 us before the end, 0.25 uA after: the last 1 us's mean is 1.125 uA
+        record = Record()
+        t_end = record.t_end
+        record.signals["i(v.xdut.vidrv)"] = lambda t: 2e-6 if t < t_end - 0.5e-6 else 0.25e-6
+        record.kinks.append(t_end - 0.5e-6)
+        self.assertAlmostEqual(post.figures(record.table(), 1.8, 0.9)["idrv_ua"], 1.125, delta=0.01)
+        # the running mean is the last 1 us before the stop: 10 uA in its first half, 30 uA in its second
+        record = Record()
+        t_stop = record.t_stop
+        record.signals["i(v.xdut.vidrv)"] = lambda t: (10e-6 if t < t_stop - 0.5e-6 else 30e-6) if t < t_stop else 0.25e-6
+        record.kinks.append(t_stop - 0.5e-6)
+        self.assertAlmostEqual(post.figures(record.table(), 1.8, 0.9)["idrv_run_ua"], 20.0, delta=0.2)
+        # unequal values in both orders stay in their own windows, and a current into VR is negative
+        for run_a, end_a in ((0.1e-6, 5e-6), (5e-6, 0.1e-6), (30e-6, -0.4e-6)):
+            record = Record()
+            record.signals["i(v.xdut.vidrv)"] = lambda t, s=record.t_stop, r=run_a, e=end_a: r if t < s else e
+            found = post.figures(record.table(), 1.8, 0.9)
+            self.assertAlmostEqual(found["idrv_ua"], end_a * 1e6, places=6)
+            self.assertAlmostEqual(found["idrv_run_ua"], run_a * 1e6, delta=0.002)
 
     def test_clear_time_follows_the_later_of_p_and_n(self):
         record = Record(clear=90e-9)
@@ -157,6 +185,7 @@ class ClocklossPost(unittest.TestCase):
         record.signals["v(xdut.p)"] = lambda t, s=record.t_stop: 1.2 if s - 0.2e-9 <= t < s + 90e-9 else 0.0
         cases.append(record)
         cases.append(Record(t_end=5e-6))                 # ends 1 us after the stop
+        cases.append(Record(clear=1.2e-6, t_end=T_STOP + 2.1e-6))   # the clear inside the last 1 us
         record = Record()
         record.signals["v(xpu.vr)"] = lambda t: 0.3
         cases.append(record)
@@ -170,7 +199,7 @@ class ClocklossPost(unittest.TestCase):
             done = main(d)
             self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
             found = dict(line.split(" = ") for line in done.stdout.splitlines())
-            self.assertEqual(set(found), {"clear_ns", "run_clr_min", "vout_stop", "vout_max", "vout_min",
+            self.assertEqual(set(found), {"clear_ns", "run_clr_min", "idrv_ua", "idrv_run_ua", "vout_stop", "vout_max", "vout_min",
                                           "vout_rise_mv", "pu_pn_mv", "pu_clr_n", "pu_vout_max", "pu_vout_end"})
             self.assertTrue(all(math.isfinite(float(v)) for v in found.values()))
 
@@ -183,11 +212,44 @@ class ClocklossPost(unittest.TestCase):
             lines = path.read_text().splitlines()
             path.write_text("\n".join([lines[0].replace("v(voutp)", "v(vout2)"), *lines[1:]]) + "\n")
             self.assertNotEqual(main(d).returncode, 0)   # a column missing
+            path.write_text("\n".join([lines[0].replace("i(v.xdut.vidrv)", "i(v.xdut.vprb)"), *lines[1:]]) + "\n")
+            self.assertNotEqual(main(d).returncode, 0)   # the drivers' current missing
             path.write_text("\n".join([lines[0], lines[1], lines[2].replace("e", "x", 1), *lines[3:]]) + "\n")
             self.assertNotEqual(main(d).returncode, 0)   # a garbled number
             path.write_text("\n".join(lines) + "\n")
             self.assertNotEqual(main(d, vdd="").returncode, 0)   # no corner condition
             self.assertEqual(main(d).returncode, 0)
+
+
+class ProbeCopy(unittest.TestCase):
+    """benches/clockloss.py probe_meestep on cells/meestep.sp, and on copies where an edit cannot
+    apply exactly once."""
+    TEXT = (ROOT / "cells" / "meestep.sp").read_text()
+
+    def test_the_source_sits_between_vr_and_drv(self):
+        text = clockloss.probe_meestep(self.TEXT)
+        lines = text.splitlines()
+        self.assertIn(".subckt meestep_probe VDDA VSSA VREF CLK RST_N PD ND FAST1 FAST0 VOUT", lines)
+        self.assertEqual(sum(line.startswith(".ends") for line in lines), 1)
+        self.assertIn(".ends meestep_probe", lines)
+        drv = [line.split() for line in lines if line.lower().startswith("xdrv ")]
+        self.assertEqual(len(drv), 1)
+        self.assertEqual(drv[0][1:4], ["VDDA", "VSSA", "vr_drv"])
+        self.assertEqual(drv[0][-1], "drv")
+        self.assertEqual([line.split() for line in lines if line.lower().startswith("vidrv")], [["Vidrv", "VR", "vr_drv", "0"]])
+        # the refbuf and VR's wire load stay on VR; nothing else changes
+        self.assertIn("Xrb VDDA VSSA VREF VR ib_rb refbuf", lines)
+        self.assertTrue(any(line.startswith("Cw_vr VR VSSA ") for line in lines))
+        self.assertEqual(len(lines), len(self.TEXT.splitlines()) + 2)       # a comment and Vidrv
+
+    def test_no_single_edit_fails(self):
+        drv = next(line for line in self.TEXT.splitlines() if line.startswith("Xdrv "))
+        for text in (self.TEXT.replace(drv + "\n", ""),                          # no drv
+                     self.TEXT.replace(drv, drv + "\n" + drv.replace("Xdrv", "Xdrv2", 1)),   # two
+                     self.TEXT.replace(drv, drv.replace(" VR ", " VRX ")),        # drv not on VR
+                     self.TEXT.replace(".ends meestep", ".ends")):               # no .ends meestep
+            with self.assertRaises(MeasureError):
+                clockloss.probe_meestep(text)
 
 
 if __name__ == "__main__":
