@@ -11,6 +11,10 @@ last, P high and N low (slot 1), as only a k = 4 frame has; else no figure stand
   idrv_ua       the drivers' current from VR (i(v.xdut.vidrv), the 0 V source between the refbuf's
                 VR and drv's VR port; out of VR into the drivers positive), mean of the last 1 us
   idrv_run_ua   the same, mean of the last 1 us before the stop (the clock running), for reference
+                Both means are charge over time on the simulator's own steps (step_mean): the
+                trapezoidal rule makes a capacitive current alternate from step to step (some
+                35 uA at tt after the clear), which cancels over whole steps but not at an
+                interpolated window edge.
   vout_stop     VOUT at the stop
   vout_max, vout_min   VOUT's extremes from the stop to the end
   vout_rise_mv  vout_max - vout_stop: how far the frozen state moved VOUT up before the clear
@@ -25,7 +29,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, condition, read_table, run, value_at, window_mean  # noqa: E402
+from measure import MeasureError, condition, read_table, run, value_at  # noqa: E402
 
 IDRV = "i(v.xdut.vidrv)"
 COLUMNS = ["v(clk)", "v(xdut.p)", "v(xdut.n)", "v(xdut.vr)", "v(xdut.clr_n)", "v(vout)", IDRV,
@@ -50,6 +54,17 @@ def edges(t, y):
         if (a < 0 <= b) or (a >= 0 > b):
             found.append((t[i - 1] + (t[i] - t[i - 1]) * a / (a - b), 1 if b >= 0 else -1))
     return found
+
+
+def step_mean(t, y, t0, t1):
+    """Mean of y over the record's own steps from its first point at or after t0 to its last at
+    or before t1: the trapezoids' area (the charge, for a current) over their span."""
+    inside = [i for i in range(len(t)) if t0 <= t[i] <= t1]
+    if len(inside) < 2 or not t[inside[-1]] > t[inside[0]]:
+        raise MeasureError(f"fewer than two points from {t0:g} to {t1:g} s")
+    first, last = inside[0], inside[-1]
+    area = sum((t[i + 1] - t[i]) * (y[i + 1] + y[i]) / 2 for i in range(first, last))
+    return area / (t[last] - t[first])
 
 
 def stop_and_clear(table):
@@ -101,8 +116,8 @@ def figures(table, vdd, vref):
     return {
         "clear_ns": clear * 1e9,
         "run_clr_min": min(running) / vdd,
-        "idrv_ua": window_mean(t, table[IDRV], end - WINDOW, end) * 1e6,
-        "idrv_run_ua": window_mean(t, table[IDRV], t_stop - WINDOW, t_stop) * 1e6,
+        "idrv_ua": step_mean(t, table[IDRV], end - WINDOW, end) * 1e6,
+        "idrv_run_ua": step_mean(t, table[IDRV], t_stop - WINDOW, t_stop) * 1e6,
         "vout_stop": vout_stop,
         "vout_max": max(vout),
         "vout_min": min(vout),

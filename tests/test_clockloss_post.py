@@ -122,13 +122,13 @@ class ClocklossPost(unittest.TestCase):
         record = Record()
         t_end = record.t_end
         record.signals["i(v.xdut.vidrv)"] = lambda t: 2e-6 if t < t_end - 0.5e-6 else 0.25e-6
-        record.kinks.append(t_end - 0.5e-6)
+        record.kinks += [t_end - 0.5e-6 - 1e-12, t_end - 0.5e-6]
         self.assertAlmostEqual(post.figures(record.table(), 1.8, 0.9)["idrv_ua"], 1.125, delta=0.01)
         # the running mean is the last 1 us before the stop: 10 uA in its first half, 30 uA in its second
         record = Record()
         t_stop = record.t_stop
         record.signals["i(v.xdut.vidrv)"] = lambda t: (10e-6 if t < t_stop - 0.5e-6 else 30e-6) if t < t_stop else 0.25e-6
-        record.kinks.append(t_stop - 0.5e-6)
+        record.kinks += [t_stop - 0.5e-6 - 1e-12, t_stop - 0.5e-6]
         self.assertAlmostEqual(post.figures(record.table(), 1.8, 0.9)["idrv_run_ua"], 20.0, delta=0.2)
         # unequal values in both orders stay in their own windows, and a current into VR is negative
         for run_a, end_a in ((0.1e-6, 5e-6), (5e-6, 0.1e-6), (30e-6, -0.4e-6)):
@@ -137,6 +137,26 @@ class ClocklossPost(unittest.TestCase):
             found = post.figures(record.table(), 1.8, 0.9)
             self.assertAlmostEqual(found["idrv_ua"], end_a * 1e6, places=6)
             self.assertAlmostEqual(found["idrv_run_ua"], run_a * 1e6, delta=0.002)
+
+    def test_step_mean_cancels_trapezoidal_alternation(self):
+        # 0.25 uA under +-35 uA that flips sign every 2 ns step, the window's edges between steps:
+        # the mean over whole steps is 0.25 uA, where interpolated edges would be off by up to 35 nA
+        t = [i * 2e-9 for i in range(2001)]
+        y = [0.25e-6 + (35e-6 if i % 2 else -35e-6) for i in range(len(t))]
+        for t0 in (0.9e-6, 0.9013e-6, 0.9027e-6):
+            self.assertAlmostEqual(post.step_mean(t, y, t0, 4e-6 - 0.7e-9) * 1e6, 0.25, places=9)
+        # a ramp's mean is its middle; the span is the points' own
+        self.assertAlmostEqual(post.step_mean(t, [x * 1e-3 for x in t], 1e-6, 3e-6), 2e-9, places=15)
+        with self.assertRaises(MeasureError):
+            post.step_mean(t, y, 1.0001e-6, 1.0019e-6)              # no point inside
+        with self.assertRaises(MeasureError):
+            post.step_mean(t, y, 1.0001e-6, 1.0029e-6)              # one point
+        # through figures: the alternation after the stop leaves idrv_ua at the 0.25 uA beneath it
+        record = Record()
+        table = record.table()
+        table[post.IDRV] = [v + (35e-6 if i % 2 else -35e-6) * (x > record.t_stop + 1e-6)
+                            for i, (x, v) in enumerate(zip(table["time"], table[post.IDRV]))]
+        self.assertAlmostEqual(post.figures(table, 1.8, 0.9)["idrv_ua"], 0.25, places=6)
 
     def test_clear_time_follows_the_later_of_p_and_n(self):
         record = Record(clear=90e-9)
