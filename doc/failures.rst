@@ -177,3 +177,49 @@ F17. At a power-up with no clock and VREF already present (clockloss bench, XPU)
     Cause, likely but not yet shown by a run of its own: the filter's capacitors to VSSA start
     empty and on the inverting side charge to the common mode only through the op-amp's output.
     Fix: none built yet; signoff/pending (powerup_vout) lists it.
+
+F18. The model's settle time agrees with the transistors' at slow and fast (0.5 % and 0.3 %), not at
+    tt: 2.38 us against 4.82 us (development runs `signoff sim signoff/meestep.toml model` of
+    commits 0eb13ea and 381da33, drv and rcpole extracted).
+    Cause: the settle figure is a cliff. The transistors' step comes back inside final +- 5 mV
+    for good only after a dip of 80 uV lasting about 1 ns, 0.7 ns after the CLK rise at which FAST
+    goes from 1 to 0 (5.824 us after the bench's start), which takes VOUT 5.06 mV below its final
+    value; at that moment the model is 4.95 mV below (within 0.03 mV of the transistors at every
+    CLK rise from 5.6 to 6.0 us), so its last exit is the step's first crossing, at 2.38 us.
+    Attempts (each a run of the model bench at tt): (1) the op-amp as one pole behind its output
+    resistance at 1 MHz, VREF ideal: 2.33 us (52 %), the transistors 0.6 mV lower throughout and
+    1.9 mV behind in the FAST = 3 window; (2) VREF through the bench's 50 ohm, loaded by the
+    mirror side, whose current the fast-settle stages multiply: within 0.25 mV of the
+    transistors from 3.5 us on, 2.37 us (51 %); (3) eight samples a slot (the transistors' last
+    exit lies inside a slot): 2.38 us; (4) the fast-settle switches' charge at each FAST edge,
+    measured node by node (200-490 fC on A and B, the same on both sides): 2.38 us, the dip
+    4.95 mV. A 1-ns dip is beyond a one-pole op-amp. Doubling the op-amp's output resistance gave
+    4.82 us but moved the waveform 2.8 mV off the transistors' in the fast window: not a fix.
+    Fix: none; model_agree stands pending at tt with its best figure, 50.6 %.
+
+F19. The model bench's first .noise runs gave P and N both high, and KLU refused the analysis.
+    Cause: the bias block kept Newton from converging, ngspice fell back to gmin stepping, which
+    drops .nodeset, and drv's latches settled with both outputs high; ngspice-45 refuses .noise
+    under KLU ("not (yet) supported"), which the configuration's options select; and the core's
+    delays read 17 ps long with 100 ps steps at reltol 1e-3.
+    Fix: two passes a state (an operating point with P and N tied to their static levels, then
+    .nodeset at every node with drv in the wanted state), failing on gmin or source stepping in
+    the log; `.option sparse` after the header (the last solver option wins) with the log's
+    "Using SPARSE 1.3" checked; the core's steps at most 20 ps.
+
+F20. The drivers' current after the clock-loss clear first read 2 nA at tt, an artefact.
+    Cause: behind a 0 V source on a capacitive node, ngspice's trapezoidal steps made the current
+    flip by +-35 uA from one step to the next; a window mean with interpolated ends kept up to
+    35 nA of it.
+    Fix: means over the simulator's own steps (step_mean in benches/clockloss_post.py): -20 pA
+    at tt.
+
+F21. The model's THD sits at -73.1 dB (tt) and -72.2 dB (fast) against -72 dB, and its INL at
+    1.6-2.0 LSB against the stretch row's 1 LSB, where the model before VREF's source resistance
+    gave -88.8 dB and 0.65 LSB (development runs at tt, commit 381da33).
+    Cause: the mirror side's current into VREF follows the signal, and through the bench's 50 ohm
+    it moves VREF, which sets both the output's reference and, through the refbuf, VR: the product
+    of the two gives a second harmonic and a bow. With the source at 0.1 mohm the same model
+    gives -88.8 dB.
+    Fix: none built; thd is met with 0.2 dB to spare at fast. A mend would keep VR from following
+    the pin's drop, or take the mirror side's current from VR's side (new design work).
