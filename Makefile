@@ -7,13 +7,16 @@
 #   make plots RUN=build/signoff/meestep LABEL="CI run of <commit>"
 #                 the datasheet's curves from a run's tables (installs matplotlib in build/venv)
 #   make sweep    every code's worst 2 us ripple window on the ideal-part network (doc/ripple_sweep.txt)
+#   make model-sweep RUNS=build/signoff/meestep/spec/model
+#                 the worst codes' ripple on the real-number model at each corner, with the model's
+#                 parameters from a run of the model bench (doc/model_ripple.txt)
 #   make settle-sweep  the 150 mV step on the ideal-part network over schedules, GBW, RC and moments
 
 BUILD := build
 VVP   := $(BUILD)/rtl/meestep_cosim.vvp
 RTL   := $(wildcard rtl/*.sv) rtl/cosim/meestep_cosim.sv
 
-.PHONY: all rtl run test test-python test-rtl signoff blocks plots clean trace sweep settle-sweep
+.PHONY: all rtl run test test-python test-rtl signoff blocks plots clean trace sweep settle-sweep model-sweep
 
 all: rtl
 
@@ -33,6 +36,11 @@ $(TRACE): tools/logic_trace.sv $(wildcard rtl/meestep_*.sv)
 # every code's worst 2 us ripple window on the ideal-part network, five RC scales (minutes, 2 cores)
 sweep:
 	python3 tools/ripple_sweep.py --workers 2 --summary doc/ripple_sweep.txt
+
+# the network sweep's worst codes and every 64th code on the real-number model, at each corner
+RUNS ?= $(BUILD)/signoff/meestep/spec/model
+model-sweep: rtl
+	python3 tools/model_sweep.py --runs $(RUNS) -j 6
 
 # the 150 mV step on the ideal-part network: the review's cases, then schedules and op-amp GBW
 settle-sweep:
