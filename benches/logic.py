@@ -123,7 +123,8 @@ def build_and_run(top, bench, folder, root=ROOT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(vvp),
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(Path(root) / "tests" / "logic"),
+               "-s", top, "-o", str(vvp),
                *[str(p) for p in sources(root)], str(Path(root) / bench)]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)

@@ -46,11 +46,10 @@ import model_blocks  # noqa: E402
 import model_post as mp  # noqa: E402
 import settled_start  # noqa: E402
 import step  # noqa: E402
-from measure import MeasureError, condition, run, signoff_inputs  # noqa: E402
+from measure import MeasureError, condition, run  # noqa: E402
 from step_post import one_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-VVP = ROOT / "build" / "rtl" / "meestep_cosim.vvp"
 CODEA, CODEB = 1536, 2560
 T_START = (settled_start.QUIET_SLOT + 1) / 48e6      # the transistor run's time 0 in the model: 13 us
 FS_FRAME = 8e6
@@ -142,13 +141,7 @@ def model_figures(folder, vvp, params, vref):
 def main(args):
     if args:
         raise MeasureError("usage: model.py")
-    if "SIGNOFF_CORNER" not in os.environ:
-        raise MeasureError("SIGNOFF_CORNER is not set")
-    try:
-        rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
-    except settled_start.StartError as error:
-        raise MeasureError(str(error)) from None
-    header, netlist = signoff_inputs(VVP)
+    rc, header, netlist = step.corner_inputs()
     vdd, vref = condition("vdd"), condition("vref")
     BENCH["vref"] = vref
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()

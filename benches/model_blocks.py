@@ -308,13 +308,7 @@ def op_voltages(log):
     for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
         if "#" in name:
             continue
-        try:
-            v = float(value)
-        except ValueError:
-            raise MeasureError(f"operating point: {name} = {value!r} is not a number") from None
-        if not math.isfinite(v):
-            raise MeasureError(f"operating point: {name} is {v}")
-        out[name.lower()] = v
+        out[name.lower()] = finite(value, f"operating point: {name}")
     if not out:
         raise MeasureError("the log holds no operating point")
     return out
@@ -328,14 +322,19 @@ def printed(log, names):
         found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
         if len(found) != 1:
             raise MeasureError(f"{name}: printed {len(found)} times in the log, not once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-        out[name] = value
+        out[name] = finite(found[0], name)
     return out
+
+
+def finite(text, what):
+    """float(text), which must be a finite number; `what` names it in the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{what} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} is {value}")
+    return value
 
 
 def header_temp(header):
@@ -380,12 +379,7 @@ def read_params(path):
         words = line.split()
         if len(words) != 2 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", words[0]):
             raise MeasureError(f"{path}:{number}: {line!r} is not 'name value'")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {words[1]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {words[0]} is {value}")
+        value = finite(words[1], f"{path}:{number}: {words[0]}")
         if words[0] in out:
             raise MeasureError(f"{path}:{number}: {words[0]} given twice")
         out[words[0]] = value

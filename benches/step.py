@@ -55,16 +55,22 @@ def simulate(folder, name, codea, codeb, header, netlist, rc, vref):
     return read_table(place / "step.txt", ["v(vout)"])
 
 
-def main(args):
-    if args:
-        raise MeasureError("usage: step.py")
+def corner_inputs():
+    """(the corner's RC scale, signoff's header text, its netlist path) of a command bench that
+    runs the whole circuit from a settled start (this one and benches/model.py)."""
     if "SIGNOFF_CORNER" not in os.environ:
         raise MeasureError("SIGNOFF_CORNER is not set")
     try:
         rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
     except settled_start.StartError as error:
         raise MeasureError(str(error)) from None
-    header, netlist = signoff_inputs(VVP)
+    return (rc, *signoff_inputs(VVP))
+
+
+def main(args):
+    if args:
+        raise MeasureError("usage: step.py")
+    rc, header, netlist = corner_inputs()
     vref = condition("vref")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(STEPS)) as pool:

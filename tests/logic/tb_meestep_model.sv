@@ -7,8 +7,8 @@
 //              successive clk rises, the later of them at least three rises before the step (two
 //              synchroniser flops, then the agreement register); before the synchroniser leaves
 //              reset (the first two rises after RST_N rises) CODE counts as 2048, the reset value
-//   MASH 1-2   the difference equations of the architecture in real (double) arithmetic; every
-//              quantity is a multiple of 1/32768 level below 16 levels, so the doubles are exact
+//   MASH 1-2   the difference equations of the architecture in real (double) arithmetic
+//              (tests/logic/meestep_ref.svh, shared with the RTL's own test in tests/rtl)
 //   slots      k = Y + 3 slots high on P and 6 - k on N; an even count centred (slots in the order
 //              2, 3, 1, 4, 0, 5), an odd count from slot 0; the first moment of P - N is 3.0 slots
 //   FAST       a step of the code taken by more than STEP LSB: 3 for N3 frames, 2 for N2, 1 for
@@ -60,35 +60,20 @@ module tb_meestep_model;
     endtask
 
     // ------------------------------------------------------------------ reference: MASH 1-2
-    real r_w, r_f2, r_g2, r_c1_1, r_c1_2, r_c2_1, r_i_1;
+`include "meestep_ref.svh"
     int  r_last, r_since;              // code taken at the last step; frames since a step > STEP
     int  n_open = 0, n_restart = 0, n_at_step = 0, n_small = 0;   // coverage of the FAST cases
 
     task automatic ref_reset();
-        r_w = 0.0; r_f2 = 0.0; r_g2 = 0.0;
-        r_c1_1 = 0.0; r_c1_2 = 0.0; r_c2_1 = 0.5; r_i_1 = 0.0;
+        mash_reset();
         r_last = 2048;                 // the synchroniser and step detector reset to mid-scale
         r_since = 1000;
     endtask
 
     // one frame: the code taken c gives Y[n] and the FAST that frame n shows
     task automatic ref_step(input int c, output int y, output int f);
-        real x, w, f2, g2, c2, v, c1, yr;
-        int  d;
-        x  = 7.0 * (c - 2048) / 8192.0;             // X[n] in levels (1.75 of +-3 at full scale)
-        w  = r_w + x - r_c1_1;                      // w[n]  = w[n-1] + X[n] - C1[n-1]
-        f2 = r_f2 + r_i_1 - r_c2_1;                 // F2[n] = F2[n-1] + I[n-1] - C2[n-1]
-        g2 = r_g2 + r_f2 - 2.0 * r_c2_1;            // G2[n] = G2[n-1] + F2[n-1] - 2 C2[n-1]
-        c2 = (g2 >= 0.0) ? 0.5 : -0.5;              // C2[n]
-        v  = w + 0.25 * f2;                         // w[n] + a F2[n], a = 1/4
-        c1 = $floor(v + 0.5);                       // round, ties up
-        if (c1 > 2.0)  c1 = 2.0;
-        if (c1 < -2.0) c1 = -2.0;
-        yr = r_c1_2 + c2 - r_c2_1;                  // Y[n] = C1[n-2] + C2[n] - C2[n-1]
-        y  = (yr < 0.0) ? -$rtoi(-yr + 0.25) : $rtoi(yr + 0.25);
-        r_i_1 = -(c1 - w);                          // I[n] = -E1[n], E1[n] = C1[n] - w[n]
-        r_w = w; r_f2 = f2; r_g2 = g2;
-        r_c1_2 = r_c1_1; r_c1_1 = c1; r_c2_1 = c2;
+        int d;
+        mash_step(c, y);
         d = (c > r_last) ? c - r_last : r_last - c;
         if (d > STEP) begin
             if (r_since < N3 + N2 + N1) n_restart++;
@@ -102,15 +87,6 @@ module tb_meestep_model;
         r_last = c;
         f = (r_since < N3) ? 3 : (r_since < N3 + N2) ? 2 : (r_since < N3 + N2 + N1) ? 1 : 0;
     endtask
-
-    // the specified masks, built from the rule (bit i = slot i)
-    function automatic bit [5:0] spec_mask(input int k);
-        int order [0:5] = '{2, 3, 1, 4, 0, 5};
-        bit [5:0] m = '0;
-        if (k % 2 == 0) for (int j = 0; j < k; j++) m[order[j]] = 1'b1;
-        else            for (int j = 0; j < k; j++) m[j] = 1'b1;
-        return m;
-    endfunction
 
     // ------------------------------------------------------------------ monitor
     // r counts clk rises since RST_N rose; in[r] is CODE as sampled at rise r; agreed[r] is the

@@ -1,9 +1,8 @@
 // tb_meestep_logic: self-checking Icarus bench for rtl/meestep_logic.sv.
 //
-// The reference is the difference equations of the MASH 1-2 written here apart from the RTL,
-// in real (double) arithmetic: every quantity is a multiple of 1/32768 level below 16 levels,
-// so the doubles are exact and must equal the RTL's fixed point bit for bit. The bench reads
-// the DUT from its ports: it decodes Y from the six PD/ND slots of each frame and compares it
+// The reference is the difference equations of the MASH 1-2 written apart from the RTL, in real
+// (double) arithmetic (tests/logic/meestep_ref.svh, shared with the logic bench around the
+// model). The bench reads the DUT from its ports: it decodes Y from the six PD/ND slots of each frame and compares it
 // and FAST with the reference. It peeks inside the DUT only to compare the modulator's state
 // registers (w, F2, G2) with the reference after every step and to watch the accepted code.
 //
@@ -53,13 +52,12 @@ module tb_meestep_logic;
     endtask
 
     // ------------------------------------------------------------------ reference model
-    real r_w, r_f2, r_g2, r_c1_1, r_c1_2, r_c2_1, r_i_1;
+`include "meestep_ref.svh"
     real max_w, max_f2, max_g2, max_v;
     int  r_last_code, r_step_frame, r_n;
 
     task automatic ref_reset();
-        r_w = 0.0; r_f2 = 0.0; r_g2 = 0.0;
-        r_c1_1 = 0.0; r_c1_2 = 0.0; r_c2_1 = 0.5; r_i_1 = 0.0;
+        mash_reset();
         r_last_code = 2048;           // the output held during reset is mid-scale
         r_step_frame = -1000;
         r_n = 0;
@@ -71,25 +69,12 @@ module tb_meestep_logic;
 
     // One frame of the difference equations; returns Y[n]. Also the FAST the frame must show.
     task automatic ref_step(input int c, output int y, output int f);
-        real x, w, f2, g2, c2, v, c1, e1;
         r_n++;
-        x  = 7.0 * (c - 2048) / 8192.0;             // X[n], levels
-        w  = r_w + x - r_c1_1;                      // w[n]  = w[n-1] + X[n] - C1[n-1]
-        f2 = r_f2 + r_i_1 - r_c2_1;                 // F2[n] = F2[n-1] + I[n-1] - C2[n-1]
-        g2 = r_g2 + r_f2 - 2.0 * r_c2_1;            // G2[n] = G2[n-1] + F2[n-1] - 2 C2[n-1]
-        c2 = (g2 >= 0.0) ? 0.5 : -0.5;              // C2[n]
-        v  = w + 0.25 * f2;                         // w[n] + a F2[n]
-        c1 = $floor(v + 0.5);                       // round, ties up
-        if (c1 > 2.0)  c1 = 2.0;
-        if (c1 < -2.0) c1 = -2.0;
-        e1 = c1 - w;                                // E1[n]
-        y  = $rtoi(r_c1_2 + c2 - r_c2_1 + ((r_c1_2 + c2 - r_c2_1) < 0 ? -0.25 : 0.25));
-        if (rabs(w)  > max_w)  max_w  = rabs(w);
-        if (rabs(f2) > max_f2) max_f2 = rabs(f2);
-        if (rabs(g2) > max_g2) max_g2 = rabs(g2);
-        if (rabs(v)  > max_v)  max_v  = rabs(v);
-        r_w = w; r_f2 = f2; r_g2 = g2;
-        r_c1_2 = r_c1_1; r_c1_1 = c1; r_c2_1 = c2; r_i_1 = -e1;
+        mash_step(c, y);
+        if (rabs(r_w)  > max_w)  max_w  = rabs(r_w);
+        if (rabs(r_f2) > max_f2) max_f2 = rabs(r_f2);
+        if (rabs(r_g2) > max_g2) max_g2 = rabs(r_g2);
+        if (rabs(r_w + 0.25 * r_f2) > max_v) max_v = rabs(r_w + 0.25 * r_f2);
         // fast-settle: frames since the last step of more than STEP LSB
         if ((c - r_last_code > STEP) || (r_last_code - c > STEP)) r_step_frame = r_n;
         r_last_code = c;
@@ -130,15 +115,6 @@ module tb_meestep_logic;
     bit  y_seen [0:6];
     int  y_sum;                        // sum of decoded Y (mean check)
     int  y_sum_from;                   // first frame of the sum
-
-    // the specified masks, built from the rule (not from the RTL's table)
-    function automatic bit [5:0] spec_mask(input int k);
-        int order [0:5] = '{2, 3, 1, 4, 0, 5};
-        bit [5:0] m = '0;
-        if (k % 2 == 0) for (int j = 0; j < k; j++) m[order[j]] = 1'b1;
-        else            for (int j = 0; j < k; j++) m[j] = 1'b1;
-        return m;
-    endfunction
 
     bit [5:0] pm, nm;
     bit [1:0] fs [0:5];
