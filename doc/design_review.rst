@@ -28,7 +28,9 @@ two commands run on a clean clone).
        settling restored by the fast-settle window (bandwidth x2.5, x2, x1.5 in stages, DC gain
        kept by unit-resistor ratios).
      - levels bench holds the burst codes (rows ripple, function); step bench (rows settle_tt,
-       settle). The model's all-code ripple sweep at the RC extremes is not built (pending: model).
+       settle). Every code on the ideal-part network at five RC scales (make sweep); the worst
+       codes on the real-number model at the three corners (make model-sweep,
+       doc/model_ripple.txt: 1.01 / 0.51 / 2.09 mV, the transistors' own figures).
    * - DR2
      - A hard exit from the fast window is a cliff: N = 16 settles in 2.1 us at RC x1.257 but
        N = 20-24 in 5.9-7.8 us.
@@ -57,7 +59,9 @@ two commands run on a clean clone).
      - Slot mapper: even k centred, odd k from slot 0 (P = 0..k-1, N = 0..5-k), so P - N is
        symmetric about the frame centre for every Y.
      - The RTL test (tests/rtl) checks the differential first moment at 3.0 slots for all seven
-       Y. The logic bench around the model and the model's THD are not built (pending).
+       Y; the logic bench around the model checks the moment and the symmetry in every frame
+       (failures = 0); the model's THD -73.1 / -73.8 / -72.2 dB at tt / slow / fast (row thd;
+       CI run of commit bf1c19f).
    * - DR5
      - 20 pF on VR cannot carry the drivers' slot-rate charge (about 100 mV a frame); the
        code-dependent droop gives THD -71 to -84 dB.
@@ -65,7 +69,9 @@ two commands run on a clean clone).
      - 1.07 nF of nfet_01v8 decoupling on VR inside refbuf; buffer loop 8-11 MHz (the plan's
        10 MHz is missed at zero load, see doc/failures.rst); VR <= 10 mV p-p.
      - levels bench prints vr_pp_mv at every corner; loop bench at 0 and 120 uA (row pm_refbuf).
-       The model's VR loop and THD are not built (pending: model).
+       The model's VR is the refbuf's fitted output impedance on its decoupling, loaded by the
+       drivers slot by slot; its THD -72.2 dB at worst (fast), set mostly by VREF's source
+       resistance, not by VR's droop (doc/failures.rst F21).
    * - DR6
      - With 250 pF a side the in-band noise was 22-26 uV (row: 20 uV): the op-amp's noise gain
        rises to 5-6 near 125 kHz.
@@ -73,7 +79,10 @@ two commands run on a clean clone).
      - About 1 nF a side (0.99 nF), G = 3/7 with VR = 1.2 V, op-amp en <= 5 nV/rtHz with a
        flicker corner <= 2 kHz; the C split chosen for least noise: 14.2 uV estimated at typical
        (ideal op-amp network analysis, tools/filter_design.py).
-     - The model's noise row is not built (pending: model).
+     - The model bench's .noise estimate at every corner (row noise): 16.6 / 17.9 / 16.7 uV at
+       tt / slow / fast, resistors 12-15 uV, refbuf 8-10 uV, op-amp 5-6 uV (CI run of commit
+       bf1c19f); the planted fault refbuf_pair_width (the refbuf's pair a tenth as wide) reads
+       63 uV at tt and is caught.
    * - DR7
      - The op-amp's input common mode reaches 0.83-0.90 V; a low-Vt PMOS pair then leaves its
        tail 0.07-0.16 V at ss, 0 C.
@@ -145,8 +154,10 @@ two commands run on a clean clone).
      - product hazard
      - CODE is synchronised to CLK (two flip-flops a bit) and a new value is accepted only when
        two successive samples agree.
-     - The RTL test (tests/rtl) skews the bits across sampling edges. The logic bench proper is
-       not built (pending: logic_bench).
+     - The RTL test (tests/rtl) skews the bits across sampling edges. The logic bench around
+       the model (tests/logic/tb_meestep_model.sv, case skew_2047_2048) changes every bit of
+       2047 <-> 2048 within 8 ns of one rise, 120 times: no window opened and Y and FAST matched
+       the reference in every frame (row logic_bench, failures = 0, CI run of commit bf1c19f).
    * - R3-1
      - The step bench distorts its figure: the up step lands while the window opened at reset is
        still on, and at fast the down step starts on the up step's tail.
