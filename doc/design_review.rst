@@ -82,7 +82,7 @@ two commands run on a clean clone).
      - The model bench's .noise estimate at every corner (row noise): 16.6 / 17.9 / 16.7 uV at
        tt / slow / fast, resistors 12-15 uV, refbuf 8-10 uV, op-amp 5-6 uV (CI run of commit
        bf1c19f); the planted fault refbuf_pair_width (the refbuf's pair a tenth as wide) reads
-       63 uV at tt and is caught.
+       57.9-75.1 uV over the corners and is caught.
    * - DR7
      - The op-amp's input common mode reaches 0.83-0.90 V; a low-Vt PMOS pair then leaves its
        tail 0.07-0.16 V at ss, 0 C.

@@ -62,7 +62,8 @@ the real-number model with its parameters from block simulations at the same cor
 | core.error_mv (meestep_core, extracted): mean differential level error, referred to VOUT | <= 5 mV | 1.46 mV | fast | extracted | met (DRC, LVS, extraction and the layout fault pass) |
 
 Planted faults, each caught in CI: bias_startup_gate (row startup), refbuf_pair_width (row noise:
-63 uV at tt), logic_fast_threshold (row logic_bench), layout_open_finger (LVS of the drawn core).
+57.9-75.1 uV over the corners), logic_fast_threshold (row logic_bench), layout_open_finger (LVS of
+the drawn core).
 
 Outside CI, on the same circuit (doc/datasheet.rst): at the six crossings of `make crossings`
 every row is met except settle (4.25-4.83 us at three of them); the midcode samples at slow and
