@@ -143,14 +143,13 @@ def main(args):
         raise MeasureError("usage: model.py")
     rc, header, netlist = step.corner_inputs()
     vdd, vref = condition("vdd"), condition("vref")
-    BENCH["vref"] = vref
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         tran = pool.submit(tran_step, folder, header, netlist, rc, vref)
         blocks = model_blocks.characterise(folder / "blocks", header, netlist, vdd, vref)
         noise = model_blocks.noise(folder / "noise", header, netlist, vdd, vref)
         params = folder / "model_params.txt"
-        model_blocks.write_params(params, {**blocks, **noise, **BENCH})
+        model_blocks.write_params(params, {**blocks, **noise, **BENCH, "vref": vref})
         vvp = compile_model(folder)
         fig = model_figures(folder, vvp, params, vref)
         fig["settle_tran_us"] = tran.result() * 1e6

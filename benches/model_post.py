@@ -60,23 +60,19 @@ def thd(frames, cycles, harmonics=range(2, 11)):
 
 def inband_noise(frames, fs, f_hi=F_BAND):
     """rms (V) of the output's fluctuation from the 3rd bin above DC up to f_hi."""
-    v = _series(frames, "hold", 64)
     if not fs > 2 * f_hi:
         raise MeasureError(f"hold: a sample rate of {fs:g} Hz does not reach {f_hi:g} Hz")
-    n = len(v)
-    w = np.hanning(n)
-    spec = np.fft.rfft((v - v.mean()) * w)
-    psd = 2 * np.abs(spec) ** 2 / (fs * np.sum(w ** 2))   # V^2/Hz, one-sided
-    df = fs / n
+    freq, psd = spectrum(frames, fs, "hold")
+    df = freq[1]
     k_hi = int(math.floor(f_hi / df))
     if k_hi < 3:
-        raise MeasureError(f"hold: {n} frames give no bin between DC and {f_hi:g} Hz")
+        raise MeasureError(f"hold: {len(freq)} bins give none between DC and {f_hi:g} Hz")
     return math.sqrt(float(np.sum(psd[3:k_hi + 1])) * df)
 
 
-def spectrum(frames, fs):
-    """(frequencies, one-sided PSD in V^2/Hz) with a Hann window, for the datasheet's plot."""
-    v = _series(frames, "record", 64)
+def spectrum(frames, fs, name="record"):
+    """(frequencies, one-sided PSD in V^2/Hz) of the record with a Hann window."""
+    v = _series(frames, name, 64)
     n = len(v)
     w = np.hanning(n)
     spec = np.fft.rfft((v - v.mean()) * w)

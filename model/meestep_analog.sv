@@ -302,7 +302,9 @@ module meestep_analog #(
     endtask
 
     // ------------------------------------------------------------------ exact discretisation
-    real    pg [NCFG * KMAX * NS * NA];    // [Phi Gam] of each kept interval, row by row
+    // [Phi Gam] row by row: of each kept interval (from 0), then of each slot map (from SLOTS)
+    localparam int SLOTS = NCFG * KMAX * NS * NA;
+    real    pg [SLOTS + 64 * NS * NA];
     longint kept_h [NCFG][KMAX];
     int     nkept [NCFG];
 
@@ -424,23 +426,17 @@ module meestep_analog #(
     real   minv [NS][NS];
 
     // the slot maps (below), kept once made
-    real cg [64 * NS * NA];
     bit  cg_ok [64];
     real cr [64 * MSUB * NA];             // VOUT's row at the slot's sample times m T / nsub
 
-    // x = Phi x + Gam u with the pair at offset o of array pg (w = 0) or cg (w = 1)
-    task automatic apply(input int base, input bit w);
+    // x = Phi x + Gam u with the pair at offset base of pg
+    task automatic apply(input int base);
         int o;
         for (int i = 0; i < NS; i++) begin
             o = base + i * NA;
-            if (w)
-                xn[i] = cg[o] * x[0] + cg[o + 1] * x[1] + cg[o + 2] * x[2] + cg[o + 3] * x[3]
-                      + cg[o + 4] * x[4] + cg[o + 5] * x[5] + cg[o + 6] * x[6] + cg[o + 7] * x[7]
-                      + cg[o + 8] * x[8] + cg[o + 9] * x[9] + cg[o + 10] * x[10] + cg[o + 11] * u[0];
-            else
-                xn[i] = pg[o] * x[0] + pg[o + 1] * x[1] + pg[o + 2] * x[2] + pg[o + 3] * x[3]
-                      + pg[o + 4] * x[4] + pg[o + 5] * x[5] + pg[o + 6] * x[6] + pg[o + 7] * x[7]
-                      + pg[o + 8] * x[8] + pg[o + 9] * x[9] + pg[o + 10] * x[10] + pg[o + 11] * u[0];
+            xn[i] = pg[o] * x[0] + pg[o + 1] * x[1] + pg[o + 2] * x[2] + pg[o + 3] * x[3]
+                  + pg[o + 4] * x[4] + pg[o + 5] * x[5] + pg[o + 6] * x[6] + pg[o + 7] * x[7]
+                  + pg[o + 8] * x[8] + pg[o + 9] * x[9] + pg[o + 10] * x[10] + pg[o + 11] * u[0];
         end
         for (int i = 0; i < NS; i++) x[i] = xn[i];
     endtask
@@ -509,9 +505,9 @@ module meestep_analog #(
                     for (int j = 0; j < NA; j++) ec[i][j] = eb[i][j];
             end
         end
-        o = sig * NS * NA;
+        o = SLOTS + sig * NS * NA;
         for (int i = 0; i < NS; i++)
-            for (int j = 0; j < NA; j++) cg[o + i * NA + j] = ec[i][j];
+            for (int j = 0; j < NA; j++) pg[o + i * NA + j] = ec[i][j];
         cg_ok[sig] = 1'b1;
     endtask
 
@@ -560,7 +556,7 @@ module meestep_analog #(
         if (plain) begin
             sig = {fast_s, sw_p, sw_n, p1, n1};
             if (!cg_ok[sig]) slot_map(sig);
-            apply(sig * NS * NA, 1'b1);
+            apply(SLOTS + sig * NS * NA);
             for (int m = 1; m < nsub; m++) begin
                 int o;
                 o = (sig * MSUB + m) * NA;
@@ -575,7 +571,7 @@ module meestep_analog #(
             for (int i = 0; i < first; i++) begin
                 if (ev_t[i] > at) begin
                     piece({fast_s, sw_p, sw_n}, ev_t[i] - at, cfg);
-                    apply(cfg, 1'b0);
+                    apply(cfg);
                     at = ev_t[i];
                 end
                 if (ev_side[i] == 0) sw_p = ev_val[i];
@@ -583,7 +579,7 @@ module meestep_analog #(
             end
             if (now > at) begin
                 piece({fast_s, sw_p, sw_n}, now - at, cfg);
-                apply(cfg, 1'b0);
+                apply(cfg);
             end
         end
         sw_p = p1;
