@@ -565,8 +565,9 @@ noise is an estimate: .noise of the chain (bias, refbuf, drv, rcpole, mfb with t
 with the drivers held in each static state (P high, N low; and the reverse), integrated from 1 Hz
 to 125 kHz, the two states' powers averaged (mid-code spends about half its time in each), plus
 the model's own in-band fluctuation at mid-code (the shaped quantisation; 0.000 uV at code 2048,
-whose modulator idles on -1, 0, 1, 0). The poly resistors make their 4kTR in .noise (checked in
-each run to within 0.1 %); the noise decks use the sparse solver, since KLU refuses .noise.
+whose modulator idles on -1, 0, 1, 0). The poly resistors make their 4kTR in .noise: each run
+checks one res_high_po unit's noise against 4kTR (bound 0.8-1.25; 1.0000 at every corner); the
+noise decks use the sparse solver, since KLU refuses .noise.
 
 .. list-table::
    :header-rows: 1
