@@ -15,7 +15,7 @@ Figures
 -------
 
 Every row of the specification, worst over tt (1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and C high)
-and fast (ff, 1.89 V, 100 C, R and C low), from the CI run of commit bf1c19f (`.ci/run` on a clean
+and fast (ff, 1.89 V, 100 C, R and C low), from the CI run of commit 8510c7d (`.ci/run` on a clean
 clone). "Transistors" means the whole circuit with the logic acting through d_cosim, drv and
 rcpole from their extracted layout.
 
@@ -455,7 +455,7 @@ no lower than 0.895 V on its way to VREF; a power-up without a clock ended with 
 1.9 mV and CLR_N cleared. The drivers' current from VR after the clear, measured through a 0 V
 source at drv's VR port in a probe copy of the top (row clockloss_idrv, <= 1 uA): -2.0e-5 /
 -2.3e-5 / +3.5e-4 uA, leakage (61.1 / 57.7 / 65.2 uA while the clock runs; CI run of commit
-bf1c19f).
+8510c7d).
 
 At that power-up (VDDA ramped in 0.1 us with VREF already present) VOUT rises to 1.65-1.73 V for
 about 3 us before it settles to VREF (0.81 V at 8 us, 0.87 V at 9.5 us), though P and N are held
@@ -477,7 +477,7 @@ rise after it. The reset test (tests/logic/tb_meestep_reset.sv, the logic bench'
 starts two models with every flop unknown, one reset 13 periods after power-up and one from
 1 ps, and counts every output that is unknown, or VOUT that is not a number, at each CLK edge over
 300 frames of code changes after the release, and every output that is not 0 while RST_N is low:
-reset_unknown = 0 (signoff bench logic, CI run of commit bf1c19f).
+reset_unknown = 0 (signoff bench logic, CI run of commit 8510c7d).
 
 The real-number model
 ---------------------
@@ -494,7 +494,7 @@ slot is one exact map (a product of matrix exponentials), made once for each pat
 
 Its parameters come from block simulations that the model bench (benches/model.py,
 benches/model_blocks.py) makes at its corner through signoff's netlists, drv and rcpole extracted
-(CI run of commit bf1c19f):
+(CI run of commit 8510c7d):
 
 .. list-table::
    :header-rows: 1
@@ -630,7 +630,7 @@ code held, full-scale steps, steps of 1, 31, 32 (no window) and 33 codes, restar
 stage, a reset in each slot of a frame, and CODE bits skewed across the sampling edge (120
 changes of 2047 <-> 2048 with every bit within 8 ns of one rise, and random one-bit changes); it
 also checks that VOUT settles near its ideal value at five codes (a loose 10 mV bound, for the
-hookup): failures = 0 over 14,747 frames (CI run of commit bf1c19f). The RTL's own Icarus test
+hookup): failures = 0 over 14,747 frames (CI run of commit 8510c7d). The RTL's own Icarus test
 (tests/rtl, make test) adds the modulator's mean, square waves, random steps and its registers'
 ranges (the spare bit unused). A planted fault (tests/faults/logic_fast_threshold.patch: >= for >
 at the 32-code threshold) is caught.
@@ -641,8 +641,8 @@ synthesis through read_slang, 40 % utilisation, 48 MHz, a 10.4 ns budget on PD, 
 (both outside the specification's range, so the margins hold inside it), seed 42. Routed: worst
 setup slack 6.80 ns at slow, worst hold slack 0.122 ns at fast, 0 routing and antenna violations;
 1269 cells (138 flip-flops) on a 27,782 um2 core (development runs of commits e74da9a and cd902ab;
-the CI run of commit bf1c19f gave the same figures). The flow's own `make lvs` fails as installed
-and is not called.
+the CI runs of commits bf1c19f and 8510c7d gave the same figures). The flow's own `make lvs`
+fails as installed and is not called.
 
 The drawn core
 --------------

@@ -61,7 +61,7 @@ two commands run on a clean clone).
      - The RTL test (tests/rtl) checks the differential first moment at 3.0 slots for all seven
        Y; the logic bench around the model checks the moment and the symmetry in every frame
        (failures = 0); the model's THD -73.1 / -73.8 / -72.2 dB at tt / slow / fast (row thd;
-       CI run of commit bf1c19f).
+       CI run of commit 8510c7d).
    * - DR5
      - 20 pF on VR cannot carry the drivers' slot-rate charge (about 100 mV a frame); the
        code-dependent droop gives THD -71 to -84 dB.
@@ -81,7 +81,7 @@ two commands run on a clean clone).
        (ideal op-amp network analysis, tools/filter_design.py).
      - The model bench's .noise estimate at every corner (row noise): 16.6 / 17.9 / 16.7 uV at
        tt / slow / fast, resistors 12-15 uV, refbuf 8-10 uV, op-amp 5-6 uV (CI run of commit
-       bf1c19f); the planted fault refbuf_pair_width (the refbuf's pair a tenth as wide) reads
+       8510c7d); the planted fault refbuf_pair_width (the refbuf's pair a tenth as wide) reads
        57.9-75.1 uV over the corners and is caught.
    * - DR7
      - The op-amp's input common mode reaches 0.83-0.90 V; a low-Vt PMOS pair then leaves its
@@ -157,7 +157,7 @@ two commands run on a clean clone).
      - The RTL test (tests/rtl) skews the bits across sampling edges. The logic bench around
        the model (tests/logic/tb_meestep_model.sv, case skew_2047_2048) changes every bit of
        2047 <-> 2048 within 8 ns of one rise, 120 times: no window opened and Y and FAST matched
-       the reference in every frame (row logic_bench, failures = 0, CI run of commit bf1c19f).
+       the reference in every frame (row logic_bench, failures = 0, CI run of commit 8510c7d).
    * - R3-1
      - The step bench distorts its figure: the up step lands while the window opened at reset is
        still on, and at fast the down step starts on the up step's tail.

@@ -32,8 +32,8 @@ noise, distortion and linearity figures and the long records.
 
 ## Results
 
-Figures from the CI run of commit bf1c19f (`.ci/run` on a clean clone with the shared folder
-beside it, empty HOME, 8 cores: WALL s, exit 0; SIGNOFF OPEN for meestep, every failure on the
+Figures from the CI run of commit 8510c7d (`.ci/run` on a clean clone with the shared folder
+beside it, empty HOME, 8 cores: 2105 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
 pending list; SIGNOFF PASS for meestep_core). Views: "transistors" is the whole circuit with the
 logic acting through d_cosim, drv and rcpole simulated from their extracted layout (signoff's
 tables say "on the schematic" because bias, refbuf, opamp and clkloss are not drawn); "model" is
@@ -88,10 +88,11 @@ The kit is sky130A under `$PDK_ROOT`.
 extraction, the core bench) and `signoff/meestep.toml` (every bench at every corner; tens of
 minutes). `.ci/run` builds everything from source (the logic and the layout), runs the tests, runs
 `signoff run` on each configuration in `signoff/` (both at once) and prints `signoff/pending`;
-about WALLMIN minutes on 8 cores. Outside CI: `make layout`, `make blocks` (the block decks), `make
-sweep` (every code's worst ripple window on the ideal-part network), `make model-sweep` (the worst
-codes on the real-number model), `make settle-sweep`, `make crossings` (the specification's
-crossings), `make midcode-corners` (the midcode samples at slow and fast), `make plots`.
+about 35 minutes on 8 cores (2105 s in the CI run of commit 8510c7d). Outside CI: `make layout`,
+`make blocks` (the block decks), `make sweep` (every code's worst ripple window on the ideal-part
+network), `make model-sweep` (the worst codes on the real-number model), `make settle-sweep`,
+`make crossings` (the specification's crossings), `make midcode-corners` (the midcode samples at
+slow and fast), `make plots`.
 
 ## Where things are
 
