@@ -6,6 +6,8 @@
 #   make blocks   the block decks of benches/blocks/ at typical (the datasheet's block figures)
 #   make plots RUN=build/signoff/meestep LABEL="CI run of <commit>"
 #                 the datasheet's curves from a run's tables (installs matplotlib in build/venv)
+#   make layout-png LABEL="make layout at commit <commit>"
+#                 doc/core_layout.png, the drawn core (KLayout's Python module in $PYTHON_EXE)
 #   make sweep    every code's worst 2 us ripple window on the ideal-part network (doc/ripple_sweep.txt)
 #   make model-sweep RUNS=build/signoff/meestep/spec/model
 #                 the worst codes' ripple on the real-number model at each corner, with the model's
@@ -71,17 +73,34 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install -q numpy matplotlib
 
 RUN   ?= $(BUILD)/signoff/meestep
-LABEL ?= $(error name the run that made the tables: make plots LABEL="CI run of <commit>")
+LABEL ?= $(error name what made the figures: make plots LABEL="CI run of <commit>", \
+                 make layout-png LABEL="make layout at commit <commit>")
 plots: $(VENV)/bin/python
 	$(VENV)/bin/python doc/plots.py $(RUN) "$(LABEL)"
+
+# doc/core_layout.py needs KLayout's Python module: PYTHON_EXE names a python that has it (an EDA
+# install's); the label and the module are checked before make layout runs Magic
+.PHONY: layout-png layout-png-check
+layout-png: layout-png-check layout
+	$(PYTHON_EXE) doc/core_layout.py "$(LABEL)"
+layout-png-check:
+	@: "$(LABEL)"
+	@test -n "$(PYTHON_EXE)" || { echo "make layout-png: set PYTHON_EXE to a python with KLayout" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db, klayout.lay" 2>/dev/null || \
+	  { echo "make layout-png: $(PYTHON_EXE) has no KLayout module (klayout.db, klayout.lay)" >&2; exit 1; }
 
 clean:
 	rm -rf $(BUILD) spec
 
-# the drawn core (drv and rcpole) from the kit's device generators, into build/layout/
+# the drawn core (drv and rcpole) from the kit's device generators, into build/layout/; Magic's
+# output (some 44,000 lines) goes to build/layout/magic.log, its last lines printed if it fails
 .PHONY: layout
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	mkdir -p $(BUILD)/layout
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+	  > $(BUILD)/layout/magic.log 2>&1 || { tail -n 60 $(BUILD)/layout/magic.log; \
+	  echo "make layout: Magic failed (log: $(BUILD)/layout/magic.log)"; exit 1; }
+	@echo "make layout: $(BUILD)/layout/drv.gds and rcpole.gds (log: $(BUILD)/layout/magic.log)"
 
 # the crossings of the specification's ranges (design review DR2, DR3), once outside CI: each
 # block's shortest bench at the six corners of tools/crossings.toml and the step with N3 -+ 4 at

@@ -25,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import clockloss_post  # noqa: E402
 import settled_start  # noqa: E402
+import slots  # noqa: E402
 from measure import MeasureError, condition, ngspice, read_table, run, signoff_inputs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,14 +83,15 @@ def main(args):
     place.mkdir(parents=True, exist_ok=True)
     (place / "meestep_probe.sp").write_text(probe_meestep((ROOT / "cells" / "meestep.sp").read_text()))
     settled_start.link_logic(place, VVP)
-    try:
-        rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
-        params, trace = settled_start.start(place, CODE, rc, vref, START_SLOT, after=SEARCH)
-    except settled_start.StartError as error:
-        raise MeasureError(str(error)) from None
-    nclk = stop_slot(trace, START_SLOT + RUN_SLOTS, START_SLOT + SEARCH) - START_SLOT
-    t_end = nclk * T_CLK + AFTER
-    ngspice(deck(nclk, t_end, header, netlist, params), place, "clockloss")
+    with slots.held():              # the settled start's logic run and ngspice, one after the other
+        try:
+            rc = settled_start.corner_rc(os.environ["SIGNOFF_CORNER"])
+            params, trace = settled_start.start(place, CODE, rc, vref, START_SLOT, after=SEARCH)
+        except settled_start.StartError as error:
+            raise MeasureError(str(error)) from None
+        nclk = stop_slot(trace, START_SLOT + RUN_SLOTS, START_SLOT + SEARCH) - START_SLOT
+        t_end = nclk * T_CLK + AFTER
+        ngspice(deck(nclk, t_end, header, netlist, params), place, "clockloss")
     table = read_table(place / "clockloss.txt", clockloss_post.COLUMNS)
     print(f"nclk = {nclk}")
     for name, value in clockloss_post.figures(table, vdd, vref).items():

@@ -102,8 +102,10 @@ XRT tp tp tx txn 0 0 vdda 0 rcpole
 .control
 set num_threads=1
 save v(clk) v(vr) v(p) v(n) i(vip) i(vin) i(vtx)
-* level 3 first (the deck's k): the mean, and the model's figures
-tran 100p 750n
+* level 3 first (the deck's k): the mean, and the model's figures. Steps of at most 500 ps:
+* ngspice's default here (100 ps, the print step) took twice as long for the same error_mv to
+* every printed digit at tt and slow, 0.006 mV less at fast (doc/failures.rst F13)
+tran 100p 750n 0 500p
 * whole frames 2 to 6 (12 T to 36 T, T = 20.8333 ns)
 meas tran vrv avg v(vr) from=249.9996n to=749.9988n
 let dpn = v(p) - v(n)
@@ -155,7 +157,7 @@ print r0_ohm c0_pf
 foreach lev 0 1 2 4 5 6
   alterparam k = $lev
   reset
-  tran 100p 750n
+  tran 100p 750n 0 500p
   let dpn = v(p) - v(n)
   meas tran d avg dpn from=249.9996n to=749.9988n
   let errk = abs(d - ($lev - 3)/3*$vrs)*3/7*1000

@@ -31,6 +31,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import settled_start  # noqa: E402
+import slots  # noqa: E402
 from measure import (MeasureError, condition, ideal_vout, ngspice, read_table, run, signoff_inputs,  # noqa: E402
                      window_mean, window_pp)
 
@@ -38,7 +39,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXED = (0, 2048, 4095)
 WORST = 3                       # the corner's worst codes of doc/ripple_sweep.txt
 TABLE = ROOT / "doc" / "ripple_sweep.txt"
-WORKERS = 6                     # ngspice runs at once, one thread each: every code of a corner together
+WORKERS = 6                     # codes at once, one ngspice thread each: every code of a corner together
+                                # (in CI as many as CI's tokens allow: benches/slots.py)
 WINDOW = 2e-6
 HOLD = 12e-6                    # the last two 2 us windows and 8 us before: the start's kick (the network
                                 # .ic against the transistors) moved the means' difference 0.083 mV at 10 us,
@@ -85,13 +87,14 @@ def simulate(folder, code, header, netlist, rc, vref):
     place.mkdir(parents=True, exist_ok=True)
     settled_start.link_logic(place, VVP)
     try:
-        k, pp, where = settled_start.burst_start(place, code, rc, vref, HOLD)
-        params = settled_start.start(place, code, rc, vref, k)
-        (place / "start.txt").write_text(
-            f"code {code}, RC x{rc}: worst 2 us window of the ideal network {pp * 1e3:.3f} mV from slot {where:.1f};"
-            f" the run starts at the CLK fall in slot {k}\n")
-        first, last = settled_start.hold_means(place, code, rc, vref, k, HOLD)
-        ngspice(deck(code, header, netlist, params), place, "levels")
+        with slots.held():          # the code's whole run (settled start, ngspice) on one token
+            k, pp, where = settled_start.burst_start(place, code, rc, vref, HOLD)
+            params = settled_start.start(place, code, rc, vref, k)
+            (place / "start.txt").write_text(
+                f"code {code}, RC x{rc}: worst 2 us window of the ideal network {pp * 1e3:.3f} mV from slot {where:.1f};"
+                f" the run starts at the CLK fall in slot {k}\n")
+            first, last = settled_start.hold_means(place, code, rc, vref, k, HOLD)
+            ngspice(deck(code, header, netlist, params), place, "levels")
     except (MeasureError, settled_start.StartError) as error:
         raise MeasureError(f"code {code}: {error}") from None
     return read_table(place / "levels.txt", ["v(vout)", "v(xdut.vr)", "i(vdda)", "v(pd)"]), last - first

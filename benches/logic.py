@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import slots  # noqa: E402
 from measure import MeasureError, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,14 +127,16 @@ def build_and_run(top, bench, folder, root=ROOT):
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(Path(root) / "tests" / "logic"),
                "-s", top, "-o", str(vvp),
                *[str(p) for p in sources(root)], str(Path(root) / bench)]
-    done = subprocess.run(command, capture_output=True, text=True)
+    with slots.held():
+        done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode or not vvp.is_file():
         raise MeasureError(f"iverilog failed on {bench} (exit {done.returncode}): "
                            f"{(done.stderr or done.stdout).strip()[:200]}")
-    usage0 = os.times()
-    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
-    usage1 = os.times()
+    with slots.held():
+        usage0 = os.times()
+        done = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+        usage1 = os.times()
     cpu = (usage1.children_user - usage0.children_user) + (usage1.children_system - usage0.children_system)
     (folder / f"{top}.log").write_text(done.stdout + done.stderr)
     if done.returncode:

@@ -9,6 +9,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import slots
+
 
 class MeasureError(Exception):
     """The input cannot give the figure asked for."""
@@ -135,11 +137,13 @@ def ngspice_failures(log):
 
 def ngspice(deck, folder, name):
     """Write the deck as folder/name.sp, run ngspice on it in batch mode there (one thread, as the
-    deck's options give), keep its log as folder/name.log; fail on a non-zero exit or a failing line."""
+    deck's options give, holding one of CI's tokens: benches/slots.py), keep its log as
+    folder/name.log; fail on a non-zero exit or a failing line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with slots.held():
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = ngspice_failures(log)
@@ -166,6 +170,6 @@ def run(main):
     import sys
     try:
         main(sys.argv[1:])
-    except MeasureError as error:
+    except (MeasureError, slots.SlotError) as error:
         print(f"measure error: {error}")
         sys.exit(1)

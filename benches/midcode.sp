@@ -44,6 +44,9 @@ CL vout 0 10p
 
 .control
 set num_threads=1
+* in CI, wait for one of CI's tokens and hold it for the whole run (benches/slots.py;
+* outside CI nothing waits)
+shell python3 $ROOT/benches/slots.py deck
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(clk)

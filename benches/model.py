@@ -45,6 +45,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import model_blocks  # noqa: E402
 import model_post as mp  # noqa: E402
 import settled_start  # noqa: E402
+import slots  # noqa: E402
 import step  # noqa: E402
 from measure import MeasureError, condition, run  # noqa: E402
 from step_post import one_step  # noqa: E402
@@ -69,8 +70,9 @@ def compile_model(folder):
     if len(sources) < 4:
         raise MeasureError("model/ or rtl/ is missing its sources")
     vvp = Path(folder) / "model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "meestep_model_bench",
-                           "-o", str(vvp), *sources], capture_output=True, text=True)
+    with slots.held():
+        done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "meestep_model_bench",
+                               "-o", str(vvp), *sources], capture_output=True, text=True)
     if done.returncode:
         raise MeasureError(f"iverilog failed on the model: {done.stderr.strip()[:300]}")
     return vvp
@@ -81,7 +83,8 @@ def run_model(folder, vvp, params, mode, out, **args):
     'done' line fails."""
     cmd = ["vvp", "-n", str(vvp), f"+model_params={params}", f"+mode={mode}", f"+out={out}"]
     cmd += [f"+{k}={v}" for k, v in args.items()]
-    done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    with slots.held():
+        done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{Path(out).stem}.log").write_text(log)
     if done.returncode or "FATAL" in log.upper() or f"meestep_model_bench: {mode} done" not in log:

@@ -61,6 +61,9 @@ ikd 0 xbd.nb pulse(0 20u 1.2m 10n 10n 1u 1)
 
 .control
 set num_threads=1
+* in CI, wait for one of CI's tokens and hold it for the whole run (benches/slots.py;
+* outside CI nothing waits)
+shell python3 $ROOT/benches/slots.py deck
 set wr_singlescale
 set wr_vecnames
 save i(vmoaa) i(vmrba) i(vmoab) i(vmrbb) i(vmoac) i(vmrbc) i(vmoad) i(vmrbd)

@@ -22,6 +22,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import settled_start  # noqa: E402
+import slots  # noqa: E402
 from measure import MeasureError, condition, ngspice, read_table, run, signoff_inputs  # noqa: E402
 from step_post import one_step  # noqa: E402
 
@@ -48,8 +49,9 @@ def simulate(folder, name, codea, codeb, header, netlist, rc, vref):
     place.mkdir(parents=True, exist_ok=True)
     settled_start.link_logic(place, VVP)
     try:
-        params = settled_start.start(place, codea, rc, vref, settled_start.QUIET_SLOT)
-        ngspice(deck(codea, codeb, header, netlist, params), place, "step")
+        with slots.held():          # the step's whole run (settled start, ngspice) on one token
+            params = settled_start.start(place, codea, rc, vref, settled_start.QUIET_SLOT)
+            ngspice(deck(codea, codeb, header, netlist, params), place, "step")
     except (MeasureError, settled_start.StartError) as error:
         raise MeasureError(f"step {name}: {error}") from None
     return read_table(place / "step.txt", ["v(vout)"])

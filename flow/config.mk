@@ -42,7 +42,8 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
-# fixed seed for the detailed router; two cores (the machine is shared)
+# fixed seed for the detailed router; two cores (the machine is shared; in CI they hold two of
+# CI's tokens, flow/run.py)
 export OR_SEED   = 42
 export NUM_CORES = 2
 

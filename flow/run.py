@@ -29,6 +29,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import slots  # noqa: E402
 DESIGN = "meestep_logic"
 PLATFORM = "sky130hd"
 RTL = ["meestep_logic.sv", "meestep_codesync.sv", "meestep_mash12.sv", "meestep_slotmap.sv",
@@ -191,7 +193,8 @@ def run_flow(run, env):
     log = run / "flow.log"
     cmd = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),
            f"DESIGN_CONFIG={run / 'config.mk'}", f"WORK_HOME={run}", "finish"]
-    with open(log, "w") as out:
+    # config.mk's NUM_CORES = 2 threads: two of CI's tokens (benches/slots.py)
+    with open(log, "w") as out, slots.held(2):
         rc = subprocess.call(cmd, cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=out,
                              stderr=subprocess.STDOUT)
     if rc != 0:
@@ -215,7 +218,7 @@ def main():
         prepare(run)
         run_flow(run, env)
         setup, hold, count = figures(run)
-    except FlowError as e:
+    except (FlowError, slots.SlotError) as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1
     print(f"setup_slack_ns = {setup:.4f}")
