@@ -15,9 +15,9 @@ Figures
 -------
 
 Every row of the specification, worst over tt (1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and C high)
-and fast (ff, 1.89 V, 100 C, R and C low), from the CI run of commit 8510c7d (`.ci/run` on a clean
-clone). "Transistors" means the whole circuit with the logic acting through d_cosim, drv and
-rcpole from their extracted layout.
+and fast (ff, 1.89 V, 100 C, R and C low), from the CI run of commit 4007c06 (`.ci/run` on a clean
+clone; every figure as in the CI run of commit 8510c7d). "Transistors" means the whole circuit
+with the logic acting through d_cosim, drv and rcpole from their extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -652,8 +652,9 @@ and N halves mirrored about one axis, the output inverters' fingers in ABBA orde
 the clock buffer split into mirrored pairs so that ck and ckb reach both flip-flops equally, R0
 units interdigitated, the C0 arrays common-centroid by column. DRC (the kit's KLayout deck and
 Magic) and LVS (netgen) are signoff's, in signoff/meestep_core.toml; the whole-circuit benches
-simulate the extracted core. Figures of the core bench on the extracted layout (signoff sim
-signoff/meestep_core.toml core, commit a699f03; tt / slow / fast):
+simulate the extracted core. Figures of the core bench on the extracted layout (the CI run of
+commit 4007c06, steps of at most 500 ps, doc/failures.rst F13; within 1 ps and 0.1 ohm of signoff
+sim signoff/meestep_core.toml core at commit a699f03, 100 ps; tt / slow / fast):
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +676,7 @@ signoff/meestep_core.toml core, commit a699f03; tt / slow / fast):
      - 45.7
      - 45.1
    * - CLK fall to P, rise / fall (ps)
-     - 670 / 745
+     - 669 / 745
      - 874 / 958
      - 543 / 620
    * - R0 (ohm)
@@ -695,8 +696,8 @@ the stacked plates. Areas: drv 8,421 um2, rcpole 330,900 um2 (mostly C0).
 Curves
 ------
 
-Drawn by doc/plots.py from the CI run of commit bf1c19f (make plots), and doc/core_layout.py for
-the layout.
+Drawn by doc/plots.py from the CI run of commit 4007c06 (make plots; ripple.png from
+doc/model_ripple.txt), and by doc/core_layout.py for the layout (make layout-png, at commit 4007c06).
 
 .. image:: step.png
 .. image:: ripple.png

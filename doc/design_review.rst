@@ -8,7 +8,8 @@ case, its severity, the fix or the reason for none, and the test or run that cov
 test or part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 DR11 is the project's own finding, made while sizing the filter for the first circuit. R3-1 to
 R3-8 come from a review of the first circuit (its netlists, benches and docs, and the README's
-two commands run on a clean clone).
+two commands run on a clean clone). R4-17 and R4-18 come from a clean clone of commit 8f83dc8
+tried as a new user would (make run, make test, then CI).
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +176,7 @@ two commands run on a clean clone).
      - step bench; make settle-sweep; signoff/pending (settle).
    * - R3-3
      - signoff/pending missed three unmet figures: CI's wall time against the 30-minute aim, the
-       refbuf's 8.1 MHz loop against 10 MHz, the op-amp's 68.3 dB against 70 dB.
+       refbuf's 8.1 MHz loop (7.907 MHz in the loop bench at tt, CI run of commit 4007c06) against 10 MHz, the op-amp's 68.3 dB against 70 dB.
      - hides unmet budgets
      - Rows ci_wall_time, budget_refbuf_loop and budget_opamp_a0 in signoff/pending.
      - signoff/pending, printed by CI.
@@ -212,3 +213,51 @@ two commands run on a clean clone).
      - Comments mended; .ci/run checks ivlng.so/.vpi, the kit's files and magic, no rsync;
        make plots installs matplotlib in a venv under build/.
      - .ci/run; make plots.
+   * - R4-17
+     - CI can go red on a busy machine: a clean-clone CI run of commit 8f83dc8 took 3464 s and
+       exited 1, meestep_core's core bench at tt past signoff's 30-minute time-out (a failure
+       that signoff/pending does not hold), its DRC 1120 s. CI ran about 30 simulations on 8
+       cores: -j 12 counted one slot a bench run, but levels starts six ngspice runs, step two.
+     - CI red; figures lost
+     - One pool of tokens, one a core (benches/slots.py; .ci/run makes it): every simulation of
+       meestep's benches holds one (command benches in their code, the plain decks startup and
+       midcode by their .control's first line, the flow two), so signoff's -j 12 bounds only the
+       runs that wait (and gives each planted fault four); the drawn core's run keeps one core
+       (-j 1), which joins the pool when it ends. Core bench steps at most 500 ps (F13). Every
+       bench's time-out set: 180 minutes in meestep, where a run's time includes its wait, and
+       60 for the core bench, over three times the busy run's longest (doc/failures.rst F22).
+     - tests/test_slots.py (the pool bounds what runs at once, a nested hold runs on its token, a
+       dead holder's token comes back, a deck's ngspice holds one token for its whole run, a
+       missing pool fails); tools/bench_times.py, printed by CI, each bench's longest run against
+       its time-out (tests/test_bench_times.py). CI runs of commit 4007c06 on clean clones with the
+       shared folder beside them and an empty HOME: idle 1702 s, exit 0 (SIGNOFF OPEN for meestep
+       with every failure on the pending list, SIGNOFF PASS for meestep_core), every row's figure
+       as in the CI run of commit 8510c7d; the same commit beside eight one-thread load
+       processes (yes > /dev/null): 3232 s, exit 0, the same verdicts and figures. Longest runs
+       (tools/bench_times.py), idle / busy: levels 1002 / 2401 s, step 1125 / 1197 s, the core
+       bench 386 / 848 s; the time-outs then 120 and 30 minutes, now 180 and 60 (4.5 and 4.2
+       times the busy run's). Sampled every 5 s, at most 8 simulator processes ran at once in
+       332 of the idle run's 339 samples and 635 of the busy run's 642; the other 7 in each had
+       9, in the busy run (whose monitor logged their names) each time with a midcode deck
+       among them: a plain deck reads its netlist (under a
+       second) before its .control takes a
+       token.
+   * - R4-18
+     - A newcomer's first run: make run printed 44,580 lines, 44,540 of them Magic's; CI printed
+       every build/signoff/\*/spec/table.md, an earlier make run's too; pending's figures had
+       drifted from their runs (8.1 MHz where the loop bench gives 7.907, settle citing commit
+       c5d2e0f); ripple.png and thd.png had their titles cut, ripple.png no codes, noise.png a
+       stub of the model's curve and one .noise state hidden under the other, core_layout.png
+       no title, scale or label and no make target.
+     - misleads a user
+     - make layout writes Magic's output to build/layout/magic.log (make run and CI print two
+       lines of it); CI empties and prints only build/signoff/NAME/spec/table.md of the
+       configurations it ran; every pending row names its run (the CI run of commit 4007c06 and
+       make blocks at that commit) and its figures from it, F3 too; doc/plots.py's titles on two
+       lines with the run's label whole, ripple.png's codes on its axis, noise.png to 4 MHz with
+       the model's in-band rms in its legend and the states' ratio below; doc/core_layout.py
+       with a title, a 100 um scale and its label, made by make layout-png ($PYTHON_EXE with
+       KLayout's module, named in README).
+     - make run on a clean clone of commit COMMIT_RUN: RUN_LINES lines, RUN_SECONDS s on 8 cores;
+       the CI log of commit 4007c06 (two tables, bench_times, pending); make plots and make
+       layout-png from that run (doc/\*.png).

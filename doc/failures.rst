@@ -26,7 +26,9 @@ F2. Regular-Vt transmission gates made the fast-settle DC gain depend on the nod
     ideal op-amp the DC gain of the four stages was 0.428533, 0.428610, 0.428649, 0.428672 (ideal
     3/7 = 0.428571; a development run of rcpole and mfb, tt).
 
-F3. The refbuf's loop bandwidth is 8.1 MHz at zero load, under the plan's 10 MHz.
+F3. The refbuf's loop bandwidth is 7.907 MHz at zero load at tt (6.92 slow, 5.461 fast; loop bench,
+    CI run of commit 4007c06; the development decks of the first circuit read 8.1 MHz), under the
+    plan's 10 MHz.
     Cause: with 1.07 nF on VR the output is the dominant pole; the pass device's gate is the
     second, and variants reaching 10 MHz at zero load fell to 46 degrees at 120 uA.
     Fix: none yet; the budget that it serves holds: VR 3.3-4.5 mV p-p under an emulated driver
@@ -136,7 +138,11 @@ F12. LVS failed on the second MIM layer of C0.
 F13. The first core bench, seven copies of the core in one deck, had not finished after 13 minutes.
     Cause: seven extracted rcpoles (452 MIM units each) in one matrix.
     Fix: one copy of the core, run once a level with alterparam and reset: about 5 minutes a
-    corner.
+    corner. Later (R4-17) steps of at most 500 ps in place of ngspice's default 100 ps (the print
+    step): development runs of signoff's own decks of commit 8f83dc8, four side by side, took
+    125 s at tt against 231 s; error_mv 1.34057 and 1.39971 mV at tt and slow with either, at fast
+    1.46057 against 1.455 mV; the CI run of commit 4007c06 (500 ps) gave 1.3406 / 1.3997 / 1.455 mV,
+    the CI run of commit 8510c7d's figures, its longest corner 386 s on the configuration's own core.
 
 F14. The clock-loss bench first measured the fast-settle window's overshoot, not the clear.
     Cause: it stopped the clock 0.4 us after the window closed, while VOUT still moved (1.205 V
@@ -223,3 +229,21 @@ F21. The model's THD sits at -73.1 dB (tt) and -72.2 dB (fast) against -72 dB, a
     gives -88.8 dB.
     Fix: none built; thd is met with 0.2 dB to spare at fast. A mend would keep VR from following
     the pin's drop, or take the mirror side's current from VR's side (new design work).
+
+F22. A clean-clone CI run of commit 8f83dc8 went red (3464 s, exit 1): meestep_core's core bench at
+    tt had not finished after signoff's 30 minutes, and its DRC took 1120 s (design review R4-17).
+    Cause: CI ran about four times as many simulations as the machine has cores. signoff's -j 12
+    for meestep counted one slot a bench run, but levels starts six ngspice runs a corner, step
+    two and the model bench three, and the drawn core's run took all eight cores besides: about
+    30 simulations shared 8 cores (load 30-36), and the core bench, about 5 minutes a corner on an
+    idle machine, got through 4 of its 7 levels in 30 minutes.
+    Fix: one pool of tokens, one a core (benches/slots.py, made by .ci/run): every simulation of
+    meestep's benches holds one (command benches in their code, the plain decks startup and
+    midcode by the first line of their .control), signoff's -j 12 bounds only the runs that wait;
+    the drawn core's run keeps one core (-j 1) and gives it to the pool when it ends. The core
+    bench's steps at most 500 ps (F13), and every bench's time-out set (180 minutes in meestep,
+    where a run's time includes its wait for tokens; 60 for the core bench). The CI run of commit
+    4007c06 on a clean clone took 1702 s, exit 0, the same figures; with eight one-thread load
+    processes beside it, 3232 s, exit 0, the same verdicts; its longest runs, levels 2401 s and a
+    core corner 848 s, set the time-outs, which had been 120 and 30 minutes in those two runs
+    (design review R4-17).

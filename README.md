@@ -32,13 +32,14 @@ noise, distortion and linearity figures and the long records.
 
 ## Results
 
-Figures from the CI run of commit 8510c7d (`.ci/run` on a clean clone with the shared folder
-beside it, empty HOME, 8 cores: 2105 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
-pending list; SIGNOFF PASS for meestep_core). Views: "transistors" is the whole circuit with the
-logic acting through d_cosim, drv and rcpole simulated from their extracted layout (signoff's
-tables say "on the schematic" because bias, refbuf, opamp and clkloss are not drawn); "model" is
-the real-number model with its parameters from block simulations at the same corner. Corners tt
-(1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and C high), fast (ff, 1.89 V, 100 C, R and C low).
+Figures from the CI run of commit 4007c06 (`.ci/run` on a clean clone with the shared folder
+beside it, empty HOME, 8 cores: 1702 s, exit 0; SIGNOFF OPEN for meestep, every failure on the
+pending list; SIGNOFF PASS for meestep_core), every one as in the CI run of commit 8510c7d.
+Views: "transistors" is the whole circuit with the logic acting through d_cosim, drv and rcpole
+simulated from their extracted layout (signoff's tables say "on the schematic" because bias,
+refbuf, opamp and clkloss are not drawn); "model" is the real-number model with its parameters
+from block simulations at the same corner. Corners tt (1.8 V, 27 C), slow (ss, 1.71 V, 0 C, R and
+C high), fast (ff, 1.89 V, 100 C, R and C low).
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -78,21 +79,29 @@ Tools it needs, all on the build machine: `signoff` (the project's sign-off comm
 last line SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the list in
 `signoff/pending`), ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog, Magic, OpenROAD
 and Yosys with the kit's stock flow under `$FLOW_HOME`, Python 3 with NumPy, make; matplotlib only
-for `make plots`, which installs it in a venv under build/.
+for `make plots`, which installs it in a venv under build/; KLayout's Python module only for
+`make layout-png` (doc/core_layout.png), in the Python that `$PYTHON_EXE` names.
 The kit is sky130A under `$PDK_ROOT`.
 
     make run     # the whole circuit at typical, transistors with the logic acting: VOUT at the held codes
     make test    # the project's tests (what .ci/run calls before the sign-off run)
 
+`make run` builds the logic and the layout (Magic's output goes to build/layout/magic.log) and runs
+the levels bench at tt, its six held codes side by side: RUN_TIME, and it prints
+the figures of each code and the rows they meet.
+
 `make signoff` runs the whole sign-off of `signoff/meestep_core.toml` (the drawn core: DRC, LVS,
 extraction, the core bench) and `signoff/meestep.toml` (every bench at every corner; tens of
 minutes). `.ci/run` builds everything from source (the logic and the layout), runs the tests, runs
-`signoff run` on each configuration in `signoff/` (both at once) and prints `signoff/pending`;
-about 35 minutes on 8 cores (2105 s in the CI run of commit 8510c7d). Outside CI: `make layout`,
+`signoff run` on each configuration in `signoff/` (both at once, sharing the cores: every
+simulation of meestep's benches holds one of a pool of tokens, one a core, benches/slots.py; the
+drawn core's run keeps one core), prints the tables of those runs, each bench's longest run
+against its time-out (tools/bench_times.py) and `signoff/pending`: 1702 s on 8 cores in the CI
+run of commit 4007c06, 3232 s with eight one-thread load processes beside it. Outside CI: `make layout`,
 `make blocks` (the block decks), `make sweep` (every code's worst ripple window on the ideal-part
 network), `make model-sweep` (the worst codes on the real-number model), `make settle-sweep`,
 `make crossings` (the specification's crossings), `make midcode-corners` (the midcode samples at
-slow and fast), `make plots`.
+slow and fast), `make plots`, `make layout-png`.
 
 ## Where things are
 
