@@ -258,6 +258,6 @@ tried as a new user would (make run, make test, then CI).
        the model's in-band rms in its legend and the states' ratio below; doc/core_layout.py
        with a title, a 100 um scale and its label, made by make layout-png ($PYTHON_EXE with
        KLayout's module, named in README).
-     - make run on a clean clone of commit COMMIT_RUN: RUN_LINES lines, RUN_SECONDS s on 8 cores;
+     - make run on a clean clone of commit a7b3d05: 11 lines, 254 s on 8 cores;
        the CI log of commit 4007c06 (two tables, bench_times, pending); make plots and make
        layout-png from that run (doc/\*.png).
