@@ -104,7 +104,8 @@ set num_threads=1
 save v(clk) v(vr) v(p) v(n) i(vip) i(vin) i(vtx)
 * level 3 first (the deck's k): the mean, and the model's figures. Steps of at most 500 ps:
 * ngspice's default here (100 ps, the print step) took twice as long for the same error_mv to
-* every printed digit at tt and slow, 0.006 mV less at fast (doc/failures.rst F13)
+* every printed digit at tt and slow; at fast a development run gave 1.46057 mV against 1.455, and
+* the CI run of commit 4007c06 1.455 mV (doc/failures.rst F13)
 tran 100p 750n 0 500p
 * whole frames 2 to 6 (12 T to 36 T, T = 20.8333 ns)
 meas tran vrv avg v(vr) from=249.9996n to=749.9988n
