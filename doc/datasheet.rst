@@ -37,8 +37,9 @@ with the logic acting through d_cosim, drv and rcpole from their extracted layou
      - met
    * - settle_tt, settle: 150 mV step to within 5 mV
      - <= 4 us
-     - 4.82 us
-     - tt (slow 3.27, fast 4.31)
+     - 4.82 us for the steps 1536 <-> 2560
+     - tt (slow 3.27, fast 4.31); other quarter-span steps take longer, and the row is missed at
+       every corner, slow included
      - transistors
      - missed (F8)
    * - ripple: worst 2 us peak-to-peak
@@ -224,7 +225,7 @@ Timing
      - step bench, tt
    * - 150 mV step to within 5 mV
      - 4.82 / 3.27 / 4.31 us (tt / slow / fast)
-     - step bench (row settle, missed at tt and fast)
+     - step bench (steps 1536 <-> 2560; missed at every corner)
    * - fast-settle window after a step of more than 32 codes
      - FAST = 3, 2, 1 for 16, 1, 20 frames (4.6 us)
      - rtl/meestep_fastctl.sv
@@ -339,10 +340,10 @@ exit, static bench, slow corner, development run); slower switch edges were trie
 step worse (doc/failures.rst, F8).
 
 The schedule (16, 1, 20) is the least worst of the ideal network's sweep (make settle-sweep):
-worst 4.84 us over eight step moments, RC x0.747 to x1.33 and N3 +- 4, against 8.41 us for the
-first circuit's (16, 6, 6). The 150 mV step does not meet 4 us at every moment: the shaped noise
-that the fast stages pass is frozen at each stage change and rings out through the Q = 1 pair
-(doc/failures.rst, F8). The settle row stays in signoff/pending.
+worst 4.84 us over eight moments of the steps 1536 <-> 2560, RC x0.747 to x1.33 and N3 +- 4,
+against 8.41 us for the first circuit's (16, 6, 6). The 150 mV step does not meet 4 us at every
+moment: the shaped noise that the fast stages pass is frozen at each stage change and rings out
+through the Q = 1 pair (doc/failures.rst, F8). The settle row stays in signoff/pending.
 
 Latency: CODE passes two synchroniser flip-flops and the two-sample agreement, waits for the
 frame start, and the MASH delays X by two frames; the output starts to move about 0.5-0.75 us
@@ -402,9 +403,9 @@ x1.33 (R and C high, 100 C) and x0.747 (R and C low, 0 C). In the runs of commit
 e768f85 (these differ only in docs and tools/midcode_corners.py) every row is met at every crossing
 except settle: function 1.43 mV worst (ss_rc_low), ripple 2.08 mV (codes 0 and 4095 only, RC
 x0.747), power 1.60 mW, pm_opamp 69.5 deg, pm_refbuf 59.9 deg, start-up 1.00, the clock-loss clear
-65-125 ns; settle 4.83 us at ss_cold, 4.25 us at ss_rc_low and 4.26 us at x0.747 (met at the other
-three, 2.54-3.50 us); with N3 = 12 and 20 frames it is 5.50 and 4.52 us at x1.33 and 3.14 and
-2.83 us at x0.747.
+65-125 ns; settle, for the steps 1536 <-> 2560, 4.83 us at ss_cold, 4.25 us at ss_rc_low and
+4.26 us at x0.747 (under 4 us at the other three, 2.54-3.50 us); with N3 = 12 and 20 frames it
+is 5.50 and 4.52 us at x1.33 and 3.14 and 2.83 us at x0.747.
 
 Mismatch
 --------
@@ -542,7 +543,7 @@ run; the ripple from doc/model_ripple.txt beside the levels bench):
      - tt
      - slow
      - fast
-   * - 150 mV step up, settle time: model / transistors
+   * - 150 mV step up (1536 -> 2560), settle time: model / transistors
      - 2.38 / 4.82 us
      - 3.29 / 3.27 us
      - 4.30 / 4.31 us

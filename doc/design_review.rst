@@ -6,10 +6,10 @@ hunting one kind of failure, cases worked by hand; nothing simulated), and a sec
 plan and the specification added three cases (R2-1 to R2-3). Each finding below names its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. Where that
 test or part is not built yet, the row says so, and the part stands in ``signoff/pending``.
-DR11 is the project's own finding, made while sizing the filter for the first circuit. R3-1 to
-R3-8 come from a review of the first circuit (its netlists, benches and docs, and the README's
-two commands run on a clean clone). R4-17 and R4-18 come from a clean clone of commit 8f83dc8
-tried as a new user would (make run, make test, then CI).
+DR11 (made while sizing the filter for the first circuit) and DR12 are the project's own
+findings. R3-1 to R3-8 come from a review of the first circuit (its netlists, benches and docs,
+and the README's two commands run on a clean clone). R4-17 and R4-18 come from a clean clone of
+commit 8f83dc8 tried as a new user would (make run, make test, then CI).
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +126,12 @@ tried as a new user would (make run, make test, then CI).
      - rcpole carries switched copies of R0 too, with FAST1, FAST0 and VDDA among its ports;
        every resistor of the filter scales together (x2.5, x2, x1.5).
      - step bench (rows settle_tt, settle).
+   * - DR12
+     - The step bench runs only 1536 <-> 2560, at one moment, yet the documents gave its figures
+       as the row's worst; other steps take longer, at slow too.
+     - misleads a user
+     - Figures scoped to those steps; missed at every corner.
+     - signoff/pending (settle, settle_tt).
    * - R2-1
      - The transistor ripple run measures 2 us that rarely hold the worst burst: bursts return
        every 64-256 us, so a circuit whose worst window is 3.5 mV can read 0.9-1.8 mV.

@@ -66,7 +66,7 @@ F7. The startup bench passed a bias whose start-up device could not act.
     circuit as built reads 1.0 at tt, slow and fast. The miswiring is the planted fault of the
     startup row (tests/faults/bias_startup_gate.patch).
 
-F8. The 150 mV step misses 4 us at the slow and fast corners (row settle; settle_tt is met).
+F8. The 150 mV step misses 4 us (rows settle and settle_tt).
     Cause: on transistors the fast-settle window leaves an overshoot of 5-9 mV that the x1 filter
     then takes 1.5-2.5 us to bring inside 5 mV; the ideal-op-amp network analysis predicts 1.5 mV.
     The overshoot comes in the window and at its stage changes, while the response still moves

@@ -2,8 +2,9 @@
 
 A 12-bit voltage-identification DAC IP on SKY130 that sets the regulator setpoint of an
 accelerator's core rail: VOUT = (2/3) VREF (1 + CODE/4096), 0.600-1.19985 V into 10 pF
-(146.5 uV a code), DVFS steps of 150 mV specified to settle within 4 us (4.82 us at typical:
-missed, see Results), from 1.71-1.89 V and 0-100 C, a 48 MHz clock and a 0.9 V reference.
+(146.5 uV a code), DVFS steps of 150 mV specified to settle within 4 us (missed at every corner:
+4.82 us at typical for the steps 1536 <-> 2560, longer for others, see Results), from 1.71-1.89 V
+and 0-100 C, a 48 MHz clock and a 0.9 V reference.
 
 A two-stage triple-integration MASH noise shaper (1-2, seven levels, local feedback a = 1/4) in
 SystemVerilog drives a differential six-slot PWM of retimed CMOS inverters on VR = (4/3) VREF; an
@@ -44,7 +45,7 @@ C high), fast (ff, 1.89 V, 100 C, R and C low).
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | function: worst \|mean VOUT - ideal\| over the held codes | <= 5 mV | 1.41 mV | slow, code 4095 (tt 0.97, fast 0.74) | transistors | met |
-| settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us | tt (slow 3.27, fast 4.31) | transistors | **missed**, pending (out of reach with this exit, doc/failures.rst F8) |
+| settle_tt, settle: 150 mV step to within 5 mV, from a settled start | <= 4 us | 4.82 us for the steps 1536 <-> 2560 | tt (slow 3.27, fast 4.31); other quarter-span steps take longer, and the row is missed at every corner, slow included | transistors | **missed**, pending (out of reach with this exit, doc/failures.rst F8) |
 | ripple: peak-to-peak over the corner's worst 2 us windows | <= 3 mV | 2.09 mV | fast, code 1214 (tt 1.01, slow 0.51) | transistors | met; the model's worst windows the same to 0.01 mV |
 | power: analog power from VDDA | <= 2.5 mW | 1.40 mW | tt, code 4095 | transistors | met |
 | pm_opamp: op-amp phase margin in its MFB, every fast stage | >= 50 deg | 68.9 deg | fast | schematic | met |
@@ -67,9 +68,10 @@ Planted faults, each caught in CI: bias_startup_gate (row startup), refbuf_pair_
 the drawn core).
 
 Outside CI, on the same circuit (doc/datasheet.rst): at the six crossings of `make crossings`
-every row is met except settle (4.25-4.83 us at three of them); the midcode samples at slow and
-fast give -0.94 .. +0.52 mV and -0.74 .. +0.58 mV (`make midcode-corners`); the worst ripple
-codes on the model match the transistors' (`make model-sweep`, doc/model_ripple.txt).
+every row is met except settle (4.25-4.83 us at three of them for the steps 1536 <-> 2560); the
+midcode samples at slow and fast give -0.94 .. +0.52 mV and -0.74 .. +0.58 mV (`make
+midcode-corners`); the worst ripple codes on the model match the transistors' (`make
+model-sweep`, doc/model_ripple.txt).
 
 Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is open.
 
